@@ -1,0 +1,46 @@
+# Lagaz build. `make` runs the whole ADC at the typical corner; `make test` runs the tests.
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+# The kit's xschemrc reads $PDK (this machine sets it to another kit).
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+LEAVES := lagaz_boot lagaz_cdac lagaz_comp
+NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/xschem/lagaz_adc.spice
+
+.PHONY: all netlists cosim build test clean
+all: build
+	signoff sim signoff/lagaz.toml adc --corner tt
+
+build: netlists cosim
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "xschem found no symbol or schematic for the cells above"; rm -f $@; exit 1; }
+
+# The tests: measurement code (pytest) and the controller's Icarus bench.
+test: build
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) test-sar
+
+clean:
+	rm -rf build
+
+# The controller for ngspice's d_cosim (Icarus): see rtl/.
+cosim: build/lagaz_sar.vvp
+build/lagaz_sar.vvp: rtl/lagaz_sar.sv rtl/lagaz_sar_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -s lagaz_sar_cosim -o $@ $^
+
+# The controller's tests: the self-checking Icarus bench, then the ngspice
+# smoke deck of the d_cosim wrapper.
+.PHONY: test-sar
+test-sar: build/lagaz_sar.vvp
+	iverilog -g2012 -Wall -s sar_tb -o build/sar_tb.vvp rtl/lagaz_sar.sv tests/sar_tb.sv
+	vvp -n build/sar_tb.vvp
+	$(PYTHON) -m pytest -q tests/test_sar_cosim.py

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Bench adc: the whole Lagaz ADC on transistors, controller in d_cosim.
+
+VDD and VREF ramp from 0 V, rst_n is released, the power-up calibration runs
+with the first input already present (design review D6), then eight DC
+inputs spread over +-0.8 V, each in the middle of a nominal code, are
+converted and read on dvalid (design review D1). Printed: fit_err_lsb,
+gain_err_pct, fs_v, zero_mv, power_uw (VDD and VREF over seven whole
+conversions), trim_code and code1..code8, vin1_mv..vin8_mv.
+
+Sources: VDD through 0.5 ohm and 1 nH, VREF through 1 ohm and 1 nH, clock
+and rst_n through 50 ohm and 1 kohm with 0.2 ns and 1 ns edges, each input
+through 100 ohm with 2 ns edges. signoff runs it as a command bench:
+$SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the leaves)
+are included in the deck written here, in $SIGNOFF_DIR.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import dcfit  # noqa: E402
+import readout  # noqa: E402
+
+PERIOD = 62.5e-9          # 16 MHz clock: 16 cycles a conversion, 1 MS/s
+FRAME = 16 * PERIOD
+WAIT = 48                 # the controller's power-up wait, cycles (rtl/lagaz_sar.sv)
+CAL_CYCLES = WAIT + 7 * 8
+CLK_START = 250e-9        # first rising clock edge, once VDD is up
+RST_RELEASE = CLK_START + 2 * PERIOD + 15e-9
+BITS = [f"dout{k}" for k in range(9, -1, -1)]
+# Lines of ngspice's output that void a run.
+FAILED = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|failed!|cannot open|unable to open")
+
+
+def environment():
+    try:
+        return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("dir", "header", "netlist", "vdd", "vref", "vcm", "corner")}
+    except KeyError as missing:
+        sys.exit(f"adc: {missing} is not set: run this bench through signoff (signoff sim signoff/lagaz.toml adc)")
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
+
+
+def input_waves(vin, vcm, t_cal):
+    """PWL points of vinp and vinn: the first input from t=0 (through calibration),
+    each next one set in cycle 10 of the conversion before, long after its hold."""
+    p, n = [(0, vcm + vin[0] / 2)], [(0, vcm - vin[0] / 2)]
+    for i in range(1, len(vin)):
+        t = t_cal + (i - 1) * FRAME + 10 * PERIOD
+        p += [(t, vcm + vin[i - 1] / 2), (t + 2e-9, vcm + vin[i] / 2)]
+        n += [(t, vcm - vin[i - 1] / 2), (t + 2e-9, vcm - vin[i] / 2)]
+    return pwl(p), pwl(n)
+
+
+def deck(env, vin):
+    vdd, vref, vcm = float(env["vdd"]), float(env["vref"]), float(env["vcm"])
+    first_edge = CLK_START + 3 * PERIOD          # the first rising edge after rst_n rises
+    t_cal = first_edge + CAL_CYCLES * PERIOD     # about when cal_done rises
+    t_stop = t_cal + (len(vin) + 0.5) * FRAME
+    t_from, t_to = t_cal + FRAME, t_cal + len(vin) * FRAME   # seven whole conversions
+    vinp, vinn = input_waves(vin, vcm, t_cal)
+    probes = " ".join(f"v({name})" for name in ["dvalid", *BITS])
+    trims = " ".join(f"v(xdut.t{k})" for k in range(6, -1, -1))
+    return f"""* Lagaz whole ADC at {env['corner']}
+.include "{env['header']}"
+.include "{env['netlist']}"
+.include "lagaz_adc_top.spice"
+.include "{ROOT}/rtl/lagaz_sar.spice"
+
+* Supplies from 0 V, through the bench's source impedances.
+Vsup vdd_s 0 PWL(0 0 200n {vdd})
+Rsup vdd_s vdd_l 0.5
+Lsup vdd_l vdd 1n
+Vref_s vref_s 0 PWL(0 0 200n {vref})
+Rref vref_s vref_l 1
+Lref vref_l vref 1n
+* Clock (16 MHz, 0.2 ns edges, 50 ohm) and reset (1 ns edge, 1 kohm).
+Vclk clk_s 0 PULSE(0 {vdd} {CLK_START - PERIOD / 2:.6e} 0.2n 0.2n {PERIOD / 2 - 0.2e-9:.6e} {PERIOD:.6e})
+Rclk clk_s clk 50
+Vrst rst_s 0 PWL(0 0 {RST_RELEASE:.6e} 0 {RST_RELEASE + 1e-9:.6e} {vdd})
+Rrst rst_s rst_n 1k
+* Inputs around vcm through 100 ohm, 2 ns edges.
+Vinp inp_s 0 {vinp}
+Rinp inp_s vinp 100
+Vinn inn_s 0 {vinn}
+Rinn inn_s vinn 100
+
+Xdut vinp vinn clk rst_n {' '.join(BITS)} dvalid cal_done vref vdd 0 lagaz_adc
+
+.control
+save v(dvalid) {' '.join(f'v({b})' for b in BITS)} v(cal_done) {trims} v(vdd_s) v(vref_s) i(vsup) i(vref_s)
+tran 0.2n {t_stop:.6e}
+meas tran t_cal when v(cal_done)={vdd / 2} rise=1
+meas tran e_vdd integ par('-v(vdd_s)*i(vsup)') from={t_from:.6e} to={t_to:.6e}
+meas tran e_vref integ par('-v(vref_s)*i(vref_s)') from={t_from:.6e} to={t_to:.6e}
+{chr(10).join(f'meas tran trim{k} find v(xdut.t{k}) at={t_stop:.6e}' for k in range(6, -1, -1))}
+set wr_singlescale
+wrdata words.txt {probes}
+echo "adc_stop = {t_stop:.6e}"
+echo "adc_window = {t_to - t_from:.6e}"
+.endc
+.end
+"""
+
+
+def top_only(path):
+    """The .subckt lagaz_adc of the top's netlist, without xschem's copies of
+    the leaves: those come from $SIGNOFF_NETLIST, as signoff gives them."""
+    text = Path(path).read_text()
+    start = text.find(".subckt lagaz_adc ")
+    end = text.find(".ends", start)
+    if start < 0 or end < 0:
+        sys.exit(f"adc: {path} holds no .subckt lagaz_adc: run make netlists")
+    return text[start:end] + ".ends\n"
+
+
+def figure(text, name):
+    for line in text.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[0].lower() == name and words[1] == "=":
+            try:
+                return float(words[2])
+            except ValueError:
+                break
+    raise RuntimeError(f"adc: ngspice printed no value for {name}")
+
+
+def main():
+    env = environment()
+    folder = Path(env["dir"])
+    vin = dcfit.dc_inputs()
+    (folder / "lagaz_sar.vvp").unlink(missing_ok=True)
+    (folder / "lagaz_sar.vvp").symlink_to(ROOT / "build" / "lagaz_sar.vvp")
+    (folder / "lagaz_adc_top.spice").write_text(top_only(ROOT / "build" / "xschem" / "lagaz_adc.spice"))
+    (folder / "adc.sp").write_text(deck(env, vin))
+    with open(folder / "adc.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "adc.log").read_text(errors="replace")
+    bad = [line for line in text.splitlines() if FAILED.search(line)]
+    if done.returncode != 0 or bad:
+        sys.exit(f"adc: ngspice failed (exit {done.returncode}): {bad[:3]}; see {folder}/adc.log")
+    vdd = float(env["vdd"])
+    rows = readout.read_table(folder / "words.txt", 2 + len(BITS))   # time, dvalid, dout9..dout0
+    got = readout.words(rows, vdd)
+    if len(got) != len(vin):
+        sys.exit(f"adc: {len(got)} words on dvalid, expected {len(vin)}")
+    codes = [word for _, word in got]
+    figures = dcfit.dc_figures(vin, codes)
+    trim = 0
+    for k in range(6, -1, -1):
+        level = figure(text, f"trim{k}")
+        if 0.1 * vdd < level < 0.9 * vdd:
+            sys.exit(f"adc: trim bit {k} reads {level:.3f} V")
+        trim = 2 * trim + (level > vdd / 2)
+    window = figure(text, "adc_window")
+    power = (figure(text, "e_vdd") + figure(text, "e_vref")) / window
+    figure(text, "t_cal")  # calibration must have ended
+    print(f"fit_err_lsb = {figures['fit_err_lsb']:.4f}")
+    print(f"gain_err_pct = {figures['gain_err_pct']:.4f}")
+    print(f"fs_v = {figures['fs_v']:.5f}")
+    print(f"zero_mv = {1e3 * figures['zero_v']:.4f}")
+    print(f"power_uw = {1e6 * power:.3f}")
+    print(f"trim_code = {trim}")
+    for i, (v, code) in enumerate(zip(vin, codes), 1):
+        print(f"vin{i}_mv = {1e3 * v:.4f}")
+        print(f"code{i} = {code}")
+
+
+if __name__ == "__main__":
+    main()

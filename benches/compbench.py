@@ -1,0 +1,265 @@
+"""Shared parts of the lagaz_comp benches (trim_range, trim_search, trim_drift).
+
+The comparator is simulated as signoff gives it ($SIGNOFF_NETLIST) under the
+corner's models ($SIGNOFF_HEADER), in $SIGNOFF_DIR, one ngspice process a
+run. Around it, as in the ADC:
+- VDD through 0.5 ohm and 1 nH; VREF from the bench through 1 ohm and 1 nH;
+- clk (16 MHz, 0.2 ns edges, 50 ohm) and the digital inputs az, en, t[6:0]
+  through kit buffers sg13g2_buf_1; outp and outn each load a buffer;
+- each input on a top plate of 2.2 pF (one cap_cmim a side), driven from the
+  bench's differential source through 1 kohm while `conn` is 1 (in the ADC
+  the bootstrapped switch, then the DAC); floating otherwise.
+A bench-side sequencer (compbench_seq.v, Icarus through d_cosim) plays the
+controller: it sets az, en, t and the input x strobe by strobe and prints
+each decision, so that a whole search is one transient.
+
+Offset convention of every bench: Vos is the offset that the comparator adds
+to its input, Vos = -(v(inp) - v(inn) at which the decision flips); Vos > 0
+means it says 1 at zero input.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SEQ_SOURCE = ROOT / "benches" / "compbench_seq.v"
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PERIOD = 62.5e-9          # 16 MHz
+T_EDGE0 = 50e-9           # first rising edge of clk
+C_TOP = 38.0              # cap_cmim side (um): 1.5 fF/um2 * 38^2 + 40 aF/um * 152 = 2.17 pF
+X_BITS = 20               # sequencer's input word, two's complement, 1 uV a step
+
+
+class BenchError(RuntimeError):
+    """A simulation or a measure that a figure rests on failed."""
+
+
+def environment(bench):
+    keys = ("dir", "header", "netlist", "vdd", "vref", "vcm", "corner", "temp")
+    try:
+        env = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in keys}
+    except KeyError as missing:
+        sys.exit(f"{bench}: {missing} is not set: run it through signoff "
+                 f"(signoff sim signoff/lagaz.toml {bench} --corner tt)")
+    env["seed"] = os.environ.get("SIGNOFF_SEED", "")
+    return env
+
+
+def compile_sequencer(run_dir):
+    """Icarus build of the sequencer into the run folder; returns the .vvp path."""
+    out = Path(run_dir) / "compbench_seq.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(out), str(SEQ_SOURCE)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not out.exists():
+        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
+    return out
+
+
+def netlist_with_offset(netlist, extra_mv, run_dir):
+    """A copy of the cell netlist with an ideal source of extra_mv in series
+    with the gate of the main device on inp (XM1): a deliberate extra input
+    offset for checking the search (test hook, never used by signoff)."""
+    text = Path(netlist).read_text()
+    pattern = re.compile(r"^(XM1 fn )inp( )", re.M)
+    if len(pattern.findall(text)) != 1:
+        raise BenchError("test hook: no single 'XM1 fn inp' line in the netlist")
+    text = pattern.sub(r"\1inp_os\2", text)
+    text = text.replace(".ends lagaz_comp", f"Vos_extra inp_os inp DC {extra_mv * 1e-3:.6g}\n.ends lagaz_comp", 1)
+    out = Path(run_dir) / "cells_offset.spice"
+    out.write_text(text)
+    return out
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def deck(env, stop, netlist=None, vref_ramp=None, control_extra="", save_extra="", title="lagaz_comp bench"):
+    """The bench deck around lagaz_comp with the sequencer. vref_ramp: rise
+    time of VREF from 0 V at t=0 (power-up), or None for VREF on from the start."""
+    vdd, vref, vcm = float(env["vdd"]), float(env["vref"]), float(env["vcm"])
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
+    netlist = netlist or env["netlist"]
+    vref_src = pwl([(0, 0), (vref_ramp, vref)]) if vref_ramp else f"DC {vref}"
+    xbits = " ".join(f"xd{k}" for k in range(X_BITS - 1, -1, -1))
+    xana = " ".join(f"xa{k}" for k in range(X_BITS))
+    xdig = " ".join(f"xd{k}" for k in range(X_BITS))
+    terms = " + ".join(f"v(xa{k})*{2 ** k}" for k in range(X_BITS - 1))
+    xsum = f"1e-6*({terms} - v(xa{X_BITS - 1})*{2 ** (X_BITS - 1)})"
+    tbits = " ".join(f"td{k}" for k in range(6, -1, -1))
+    return f"""* {title} at {env['corner']}
+.include "{env['header']}"
+.include "{netlist}"
+.include "{stdcells}"
+
+* Supplies: VDD through 0.5 ohm and 1 nH, VREF through 1 ohm and 1 nH.
+Vsup vdd_s 0 DC {vdd}
+Rsup vdd_s vdd_l 0.5
+Lsup vdd_l vdd 1n
+Vref_s vref_s 0 {vref_src}
+Rref vref_s vref_l 1
+Lref vref_l vref 1n
+
+* Clock: 16 MHz, 0.2 ns edges, 50 ohm, then a kit buffer.
+Vclk clk_s 0 PULSE(0 {vdd} {T_EDGE0 - 0.1e-9:.6e} 0.2n 0.2n {PERIOD / 2 - 0.2e-9:.6e} {PERIOD:.6e})
+Rclk clk_s clk_r 50
+Xbclk clk clk_r vdd 0 sg13g2_buf_1
+
+* Sequencer (the controller's part): {{cmp, clk}} in, {{x, t, conn, en, az}} out.
+Aadc [cmp_b clk] [cmp_d clk_d] adcb
+.model adcb adc_bridge in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12
+Aseq [cmp_d clk_d] [{xbits} {tbits} conn_d en_d az_d] seq
+.model seq d_cosim simulation="ivlng" sim_args=["compbench_seq.vvp"]
+Adac [{tbits} en_d az_d] [t6_s t5_s t4_s t3_s t2_s t1_s t0_s en_s az_s] dacv
+.model dacv dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+Adacx [{xdig} conn_d] [{xana} conn_a] dacx
+.model dacx dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+* Digital inputs of the comparator through kit buffers (its driver in the ADC).
+Xben en en_s vdd 0 sg13g2_buf_1
+Xbaz az az_s vdd 0 sg13g2_buf_1
+{chr(10).join(f'Xbt{k} t{k} t{k}_s vdd 0 sg13g2_buf_1' for k in range(6, -1, -1))}
+
+* Input: the differential x around vcm through 1 kohm (the switch's on
+* resistance) onto a 2.2 pF top plate a side, while conn = 1.
+Bx xin 0 V = {xsum}
+Bp inp_s 0 V = {vcm} + v(xin)/2
+Bn inn_s 0 V = {vcm} - v(xin)/2
+Sp inp_s inp conn_a 0 swsrc
+Sn inn_s inn conn_a 0 swsrc
+.model swsrc sw vt=0.5 vh=0.05 ron=1k roff=1e12
+Xcp inp 0 cap_cmim w={C_TOP}u l={C_TOP}u
+Xcn inn 0 cap_cmim w={C_TOP}u l={C_TOP}u
+
+Xdut inp inn clk en az t6 t5 t4 t3 t2 t1 t0 outp outn vref vdd 0 lagaz_comp
+* Loads: a kit buffer on each output; cmp for the sequencer from outp's.
+Xlp cmp_b outp vdd 0 sg13g2_buf_1
+Xln outn_b outn vdd 0 sg13g2_buf_1
+
+.control
+save v(outp) v(outn) v(xdut.vcm) v(xdut.trim_p) v(xdut.trim_n) v(inp) v(inn) i(vsup) i(vref_s) {save_extra}
+tran 0.5n {stop:.6e} 0 5n
+{control_extra}
+echo "BENCH_DONE"
+.endc
+.end
+"""
+
+
+def run_ngspice(deck_text, run_dir, name):
+    """Writes NAME.sp in run_dir, runs ngspice there, returns its output.
+    Raises BenchError when ngspice fails or the deck did not run to its end."""
+    run_dir = Path(run_dir)
+    path = run_dir / f"{name}.sp"
+    path.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (run_dir / f"{name}.log").write_text(text)
+    bad = [line for line in text.splitlines()
+           if re.search(r"timestep too small|simulation\(s\) aborted|run simulation\(s\) aborted|"
+                        r"^error|fatal|SEQ ERROR|can not be reused", line, re.I)]
+    if result.returncode != 0 or bad or "BENCH_DONE" not in text:
+        detail = "; ".join(bad[:3]) or f"exit {result.returncode}"
+        raise BenchError(f"ngspice run {name} failed: {detail} (see {path.with_suffix('.log')})")
+    return text
+
+
+def parse_sequencer(text):
+    """The sequencer's lines: decisions {id: [(x_uV, cmp), ...]}, calibration
+    codes [..], and whether it reached END."""
+    decisions, codes, ended = {}, [], False
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != "SEQ":
+            continue
+        if words[1] == "DEC":
+            if len(words) != 6:
+                raise BenchError(f"garbled sequencer line: {line!r}")
+            ident, x, cmp = int(words[2]), int(words[4]), int(words[5])
+            if cmp not in (0, 1):
+                raise BenchError(f"decision not 0 or 1: {line!r}")
+            decisions.setdefault(ident, []).append((x, cmp))
+        elif words[1] == "CAL":
+            codes.append(int(words[2]))
+        elif words[1] == "END":
+            ended = True
+    return decisions, codes, ended
+
+
+def flip_bracket(pairs):
+    """(lo, hi): the input at which the decision flips lies between lo, the
+    highest input that gave 0, and hi, the lowest that gave 1 (same unit as the
+    inputs). Raises BenchError when one decision never occurred (the flip lies
+    outside what was searched) or the decisions overlap (not monotonic)."""
+    if not pairs:
+        raise BenchError("no decisions")
+    zeros = [x for x, c in pairs if c == 0]
+    ones = [x for x, c in pairs if c == 1]
+    if not zeros or not ones:
+        side = "above" if not zeros else "below"
+        raise BenchError(f"flip point {side} the searched inputs {min(x for x, _ in pairs)}..{max(x for x, _ in pairs)}")
+    lo, hi = max(zeros), min(ones)
+    if lo >= hi:
+        raise BenchError(f"decisions not monotonic in the input: 0 at {lo}, 1 at {hi}")
+    return lo, hi
+
+
+def offset_mv(pairs):
+    """Vos in mV from a search in microvolts: minus the middle of the flip
+    bracket. Returns (vos_mv, half_width_mv)."""
+    lo, hi = flip_bracket(pairs)
+    return -(lo + hi) / 2e3, (hi - lo) / 2e3
+
+
+def figure(text, name):
+    """Value of the last 'name = number' line of an ngspice output."""
+    value = None
+    for line in text.splitlines():
+        match = re.match(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            value = float(match.group(1))
+    if value is None:
+        raise BenchError(f"measure {name} missing")
+    return value
+
+
+def write_plan(run_dir, lines):
+    Path(run_dir, "plan.txt").write_text("\n".join(lines) + "\nE\n")
+
+
+def plan_edges(lines):
+    """Rising clock edges that the sequencer's plan uses, its first included."""
+    edges = 1
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        op, args = words[0], [int(w) for w in words[1:]]
+        if op == "W":
+            edges += args[0]
+        elif op == "K":
+            edges += args[0] + 56
+        elif op in ("S", "R"):
+            edges += args[3] * args[4]
+        elif op == "F":
+            edges += 16 * args[6]
+        elif op not in ("A", "C", "T", "E"):
+            raise BenchError(f"unknown plan command {line!r}")
+    return edges
+
+
+def stop_time(lines):
+    """End of the transient: half a cycle after the plan's last edge, so that
+    the sequencer reaches its end (a sequencer stopped inside a task aborts vvp)."""
+    return T_EDGE0 + (plan_edges(lines) - 0.5) * PERIOD
+
+
+def main_guard(bench, body):
+    """Runs body(); any BenchError ends the bench with a non-zero exit."""
+    try:
+        body()
+    except BenchError as err:
+        print(f"{bench}: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,164 @@
+// compbench_seq: bench-side sequencer for the lagaz_comp benches (trim_range,
+// trim_search, trim_drift), run by ngspice's d_cosim through Icarus.
+//
+// It stands where the SAR controller stands in the ADC: everything changes
+// on the rising edge of clk, and a decision made in the low half of a cycle
+// (strobe = NOR(clk, NOT en) inside lagaz_comp) is read at the next rising
+// edge. It also drives the bench's input source: a differential input x in
+// microvolts and the connection of that source (conn) to the comparator.
+//
+// It reads its program from plan.txt in the run folder, one command a line:
+//   W n                     wait n cycles, outputs held
+//   A v / C v / T k         set az / conn / trim code t
+//   K wait                  power-up calibration as lagaz_sar runs it:
+//                           wait cycles with az=1 and code 64, then 7 trials
+//                           of 8 cycles MSB first (trial bit set, az=1 for 7
+//                           cycles, az=0 and en=1 in the 8th, keep the bit
+//                           when cmp=1); prints "CAL code"
+//   S id x0 s0 n p          binary search on x: n strobes, one every p
+//                           cycles; x starts at x0, moves by s0, s0/2, ...
+//                           (down when cmp=1); prints "DEC id k x cmp"
+//   R id dx s0 n p          the same, starting from the last search's end
+//                           point plus dx
+//   F idf xf sf idl xl sl n n conversion frames of 16 cycles (cycle 0 az=1;
+//                           1-5 az=0 and conn=1; strobes in cycles 6..15):
+//                           search idf on the first strobe, idl on the last
+//   E                       end: prints "END"
+// Every printed line starts with "SEQ " so that the bench can find it.
+// Ports: one input vector {cmp, clk} and one output vector (tool notes).
+`timescale 1ps/1ps
+
+module compbench_seq (
+    input  logic [1:0]  din,    // {cmp, clk}
+    output logic [29:0] dout    // {x[19:0], t[6:0], conn, en, az}
+);
+    wire clk = din[0];
+    wire cmp = din[1];
+
+    logic              az   = 1'b1;
+    logic              en   = 1'b0;
+    logic              conn = 1'b0;
+    logic [6:0]        t    = 7'd64;
+    logic signed [19:0] x   = '0;
+    assign dout = {x, t, conn, en, az};
+
+    integer fd, r, a, b, c, d, e, f, g;
+    integer xlast = 0;        // where the last search ended
+    reg [7:0] cmd;
+    reg dec;
+
+    // Binary search with n strobes, one every p cycles (p >= 1). Called just
+    // after a rising edge; returns just after the rising edge that read the
+    // last decision.
+    task automatic search(input integer id, input integer x0, input integer s0,
+                          input integer n, input integer p);
+        integer i, step;
+        begin
+            x <= 20'(x0);
+            step = s0;
+            for (i = 0; i < n; i = i + 1) begin
+                repeat (p - 1) @(posedge clk);
+                en <= 1'b1;
+                @(posedge clk);
+                dec = cmp;
+                $display("SEQ DEC %0d %0d %0d %0d", id, i, x, dec);
+                x <= dec ? x - 20'(step) : x + 20'(step);
+                xlast = dec ? x - step : x + step;
+                step = step / 2;
+                if (p > 1 || i == n - 1) en <= 1'b0;
+            end
+        end
+    endtask
+
+    // n conversion frames; each frame starts at the rising edge of its cycle 0.
+    task automatic frames(input integer idf, input integer xf0, input integer sf0,
+                          input integer idl, input integer xl0, input integer sl0,
+                          input integer n);
+        integer i, xf, sf, xl, sl;
+        begin
+            xf = xf0; sf = sf0; xl = xl0; sl = sl0;
+            for (i = 0; i < n; i = i + 1) begin
+                az <= 1'b1; conn <= 1'b0; en <= 1'b0;          // cycle 0
+                @(posedge clk);                                // cycle 1: track
+                az <= 1'b0; conn <= 1'b1; x <= 20'(xf);
+                repeat (5) @(posedge clk);                     // cycle 6: first strobe
+                en <= 1'b1;
+                @(posedge clk);                                // cycle 7: read it
+                dec = cmp;
+                $display("SEQ DEC %0d %0d %0d %0d", idf, i, xf, dec);
+                xf = dec ? xf - sf : xf + sf;
+                sf = sf / 2;
+                x <= 20'(xl);
+                repeat (9) @(posedge clk);                     // cycles 8..15, then next cycle 0
+                dec = cmp;                                     // the strobe of cycle 15
+                $display("SEQ DEC %0d %0d %0d %0d", idl, i, xl, dec);
+                xl = dec ? xl - sl : xl + sl;
+                sl = sl / 2;
+            end
+            az <= 1'b1; conn <= 1'b0; en <= 1'b0;
+        end
+    endtask
+
+    // Power-up calibration, as rtl/lagaz_sar.sv runs it.
+    task automatic calibrate(input integer wait_cycles);
+        integer j;
+        reg [6:0] sar;
+        begin
+            t <= 7'd64; az <= 1'b1; en <= 1'b0; conn <= 1'b0;
+            repeat (wait_cycles) @(posedge clk);               // edge that starts trial 0
+            sar = '0;
+            for (j = 0; j < 7; j = j + 1) begin
+                if (j > 0) sar[7 - j] = cmp;                   // previous trial's bit
+                sar[6 - j] = 1'b1;                             // this trial's bit
+                t <= sar; az <= 1'b1; en <= 1'b0;
+                repeat (7) @(posedge clk);                     // trial cycle 7
+                az <= 1'b0; en <= 1'b1;
+                @(posedge clk);
+            end
+            sar[0] = cmp;
+            t <= sar; az <= 1'b1; en <= 1'b0;
+            $display("SEQ CAL %0d", sar);
+        end
+    endtask
+
+    // The program loop. Written without break, case or $feof: with those, vvp
+    // inside ngspice (d_cosim) aborted at start on this machine (Assertion
+    // stack_vec4_.empty() in vthread cleanup).
+    integer line, done;
+    initial begin
+        fd = $fopen("plan.txt", "r");
+        if (fd == 0) $display("SEQ ERROR no plan.txt");
+        @(posedge clk);
+        done = (fd == 0);
+        for (line = 0; line < 10000 && done == 0; line = line + 1) begin
+            r = $fscanf(fd, " %c", cmd);
+            if (r != 1) begin
+                $display("SEQ ERROR plan ends without E");
+                done = 1;
+            end else if (cmd == "W") begin
+                r = $fscanf(fd, "%d", a); repeat (a) @(posedge clk);
+            end else if (cmd == "A") begin
+                r = $fscanf(fd, "%d", a); az <= a[0];
+            end else if (cmd == "C") begin
+                r = $fscanf(fd, "%d", a); conn <= a[0];
+            end else if (cmd == "T") begin
+                r = $fscanf(fd, "%d", a); t <= 7'(a);
+            end else if (cmd == "K") begin
+                r = $fscanf(fd, "%d", a); calibrate(a);
+            end else if (cmd == "S") begin
+                r = $fscanf(fd, "%d %d %d %d %d", a, b, c, d, e); search(a, b, c, d, e);
+            end else if (cmd == "R") begin
+                r = $fscanf(fd, "%d %d %d %d %d", a, b, c, d, e); search(a, xlast + b, c, d, e);
+            end else if (cmd == "F") begin
+                r = $fscanf(fd, "%d %d %d %d %d %d %d", a, b, c, d, e, f, g); frames(a, b, c, d, e, f, g);
+            end else if (cmd == "E") begin
+                $display("SEQ END %0t", $time);
+                done = 1;
+            end else begin
+                $display("SEQ ERROR bad command %c", cmd);
+                done = 1;
+            end
+        end
+        if (fd != 0) $fclose(fd);
+    end
+endmodule

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan of Lagaz was reviewed before design work by reviewers who had no
+part in it, working concrete cases through it by hand (first round, findings
+D1 to D11), and read again later (second round, cases R1 to R3). The plan
+was fixed for each finding; no limit was eased. This table keeps the result:
+the failing case, its severity, the fix, and the test or run that covers it
+now. "Not covered yet" names the part of the work that will cover it.
+
+Runs named here are signoff runs of ``signoff/lagaz.toml``: ``signoff sim``
+of one bench at one corner while designing, and the whole ``signoff run``
+that CI makes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 24 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - After calibration the SAR register still holds the trim code in bits
+       [9:3]; the first cycle 0 would put it out with ``dvalid`` = 1.
+     - breaks dc_fit, dc_fit_typ, model_agreement
+     - ``cal_done`` clears the SAR register; the first cycle 0 after it has
+       ``dvalid`` = 0, so the first word is a full conversion
+       (rtl/lagaz_sar.sv).
+     - ``tests/sar_tb.sv`` (``make test``) checks the first ``dvalid`` word;
+       bench ``adc`` reads codes only on ``dvalid`` and fails unless it
+       reads exactly eight words (rows dc_fit_typ, dc_fit).
+   * - D2
+     - Full scale is +-0.898 V/(1 + Cp/C_side); a +-0.9 V near-Nyquist sine
+       clips and reads 45-46 dB.
+     - breaks sndr if the stimulus is +-0.9 V
+     - A full-scale input is the converter's own full scale; the sndr bench
+       drives -0.09 dB of it.
+     - Bench ``adc`` prints ``fs_v`` (the converter's own full scale from
+       the fitted line). The sndr bench is not built yet (the model's
+       issue).
+   * - D3
+     - The trim range is capped by the nulling pair's large-signal limit,
+       r*2/(gm/Id)_main: 13-27 mV with r = 1/4 at ss_cold.
+     - breaks trim_range, residual_offset at ss_cold
+     - gm/Id of the main pair measured at ss_cold first; r and delta sized
+       from the large-signal bound (doc/notes/trim_gm_ratio.md).
+     - Bench ``trim_range`` at ss_cold on the schematic (rows trim_range,
+       trim_step); the note records gm/Id and r.
+   * - D4
+     - B-half drivers written as inverters: P and N move together and every
+       code after b9 is 1.
+     - breaks dc_fit, model_agreement
+     - A-half driver inverts ``dn``; B-half driver is non-inverting (two
+       stages, the last between GND and VREF).
+     - Bench ``cdac_step`` prints the top-plate step for one ``dn`` and one
+       ``up`` (project rows cdac_dn8_sign, cdac_up8_sign); bench ``adc``.
+   * - D5
+     - Trim sign stated only as an outcome; a wrong wiring makes the offset
+       rise with code (+10 mV raw ends at code 127 with +48 mV).
+     - breaks residual_offset
+     - Signs fixed at the netlist (tap[0] at the GND end, ``trim_p`` =
+       tap[k], the ``trim_p`` nulling device shares its drain with the
+       ``inn`` main device); trim_range is signed.
+     - Row trim_range (signed) at every corner. The planted fault with the
+       trim gates swapped is not built yet (the faults' issue).
+   * - D6
+     - ``smp`` during calibration not given: with ``smp`` = 1 the inputs
+       overpower the vcm tap and the search ends at code 0.
+     - breaks model_agreement and the residual in use
+     - ``smp`` = 0, ``hi`` = ``lo`` = 0 and ``dvalid`` = 0 throughout
+       calibration.
+     - ``tests/sar_tb.sv`` asserts it; bench ``adc`` calibrates with its
+       first input (-0.8 V) already present.
+   * - D7
+     - Calibration at vcm = 0.6 V; at an input common mode of 0.63 V the
+       stored correction is about 22 % short at ss_cold.
+     - degrades margin
+     - Keep the tap; the datasheet gives the common-mode range.
+     - Not covered yet: residual runs at 0.57 and 0.63 V belong to the
+       crossings run before the corners close (next issue).
+   * - D8
+     - At track start the top plate returns to the previous sample while the
+       bootstrapped gate rises: Vgd about 2.09 V at 1.32 V.
+     - degrades reliability
+     - Cycle 0 clears ``hi``/``lo`` with ``az`` = 1 (top plates at vcm);
+       ``smp`` rises at cycle 1.
+     - Controller sequence in ``tests/sar_tb.sv``; the bootstrap stress
+       bench is described under "Runs" below.
+   * - D9
+     - One driver per unit: about 5,300 MOS, 30-50 min per corner.
+     - breaks CI time
+     - One driver per weight, w or ng scaled; every bench timed at tt.
+     - The README's table of bench CPU times; ``minutes`` set per bench.
+   * - D10
+     - A 1.14 um square MIM is under 1.3 um^2 (MIM.f); the count is 1023
+       switched units plus dummies.
+     - degrades
+     - Unit 1.15 um square; 2 x 511 + 2 dummies = 1024 a side.
+     - ``build/xschem/lagaz_cdac.spice`` holds 1024 instances of
+       ``cap_cmim w=1.15u l=1.15u`` (run of ``make netlists``); the DRC of
+       one unit comes with the drawn array.
+   * - D11
+     - The controller draws nothing in ngspice, so ``adc.power_uw`` reads
+       low against the whole macro.
+     - cosmetic for the gate, misleading in the datasheet
+     - The row's scope is the transistors; the controller's power from
+       OpenROAD is printed apart.
+     - Not covered yet: the flow bench (the flow's issue).
+   * - R1
+     - No whole-ADC run has an offset to trim, so a broken calibration path
+       (trim bus reversed or stuck) passes every row.
+     - breaks residual in use, unseen by dc_fit
+     - See "Second round" below.
+     - See "Second round" below.
+   * - R2
+     - Offset trimmed with rested trim nodes, but conversions strobe every
+       clock: kickback through seven series T-gates shifts the trim nodes.
+     - breaks residual_offset in use
+     - See "Second round" below.
+     - See "Second round" below.
+   * - R3
+     - The 16-clock wait is too short for the decoupled vcm tap to charge
+       at power-up, so early trials use the wrong trim gain.
+     - breaks residual_offset after power-up
+     - See "Second round" below.
+     - See "Second round" below.

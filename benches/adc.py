@@ -94,12 +94,19 @@ Rinn inn_s vinn 100
 
 Xdut vinp vinn clk rst_n {' '.join(BITS)} dvalid cal_done vref vdd 0 lagaz_adc
 
+* The whole ADC has about 1,400 MOS, each about 3.7 us of model evaluation
+* an iteration on this machine (doc/notes/adc_cpu_time.md), so the run is
+* long: reltol 1e-3 (a Newton tolerance of 0.6 mV at 0.6 V, against a fit
+* limit of 2 LSB, 3.5 mV) keeps it within the bench's minutes.
 .control
+option reltol=1e-3
 save v(dvalid) {' '.join(f'v({b})' for b in BITS)} v(cal_done) {trims} v(vdd_s) v(vref_s) i(vsup) i(vref_s)
-tran 0.2n {t_stop:.6e}
+tran 1n {t_stop:.6e}
 meas tran t_cal when v(cal_done)={vdd / 2} rise=1
-meas tran e_vdd integ par('-v(vdd_s)*i(vsup)') from={t_from:.6e} to={t_to:.6e}
-meas tran e_vref integ par('-v(vref_s)*i(vref_s)') from={t_from:.6e} to={t_to:.6e}
+let p_vdd = -v(vdd_s)*i(vsup)
+let p_vref = -v(vref_s)*i(vref_s)
+meas tran e_vdd integ p_vdd from={t_from:.6e} to={t_to:.6e}
+meas tran e_vref integ p_vref from={t_from:.6e} to={t_to:.6e}
 {chr(10).join(f'meas tran trim{k} find v(xdut.t{k}) at={t_stop:.6e}' for k in range(6, -1, -1))}
 set wr_singlescale
 wrdata words.txt {probes}

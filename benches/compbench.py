@@ -3,7 +3,7 @@
 The comparator is simulated as signoff gives it ($SIGNOFF_NETLIST) under the
 corner's models ($SIGNOFF_HEADER), in $SIGNOFF_DIR, one ngspice process a
 run. Around it, as in the ADC:
-- VDD through 0.5 ohm and 1 nH; VREF from the bench through 1 ohm and 1 nH;
+- VDD through 0.5 ohm; VREF from the bench through 1 ohm and 1 nH;
 - clk (16 MHz, 0.2 ns edges, 50 ohm) and the digital inputs az, en, t[6:0]
   through kit buffers sg13g2_buf_1; outp and outn each load a buffer;
 - each input on a top plate of 2.2 pF (one cap_cmim a side), driven from the
@@ -23,6 +23,8 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+from compmeasure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 SEQ_SOURCE = ROOT / "benches" / "compbench_seq.v"
@@ -84,40 +86,61 @@ def deck(env, stop, netlist=None, vref_ramp=None, control_extra="", save_extra="
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
     netlist = netlist or env["netlist"]
     vref_src = pwl([(0, 0), (vref_ramp, vref)]) if vref_ramp else f"DC {vref}"
-    xbits = " ".join(f"xd{k}" for k in range(X_BITS - 1, -1, -1))
+    xbits = " ".join(f"xq{k}" for k in range(X_BITS - 1, -1, -1))
     xana = " ".join(f"xa{k}" for k in range(X_BITS))
     xdig = " ".join(f"xd{k}" for k in range(X_BITS))
     terms = " + ".join(f"v(xa{k})*{2 ** k}" for k in range(X_BITS - 1))
     xsum = f"1e-6*({terms} - v(xa{X_BITS - 1})*{2 ** (X_BITS - 1)})"
-    tbits = " ".join(f"td{k}" for k in range(6, -1, -1))
+    tbits = " ".join(f"tq{k}" for k in range(6, -1, -1))
+    tdig = " ".join(f"td{k}" for k in range(6, -1, -1))
+    # Hold gates: the sequencer's outputs are unknown while the operating point
+    # is solved (the solver failed with them live); for the first ns every bit
+    # is forced to its start value (az=1, code 64, the rest 0).
+    hold = []
+    for q, d, start in ([(f"xq{k}", f"xd{k}", 0) for k in range(X_BITS)]
+                        + [(f"tq{k}", f"td{k}", 1 if k == 6 else 0) for k in range(7)]
+                        + [("conn_q", "conn_d", 0), ("en_q", "en_d", 0), ("az_q", "az_d", 1)]):
+        gate, ctl = ("hor", "hold1") if start else ("hand", "hold0")
+        hold.append(f"Ah_{d} [{q} {ctl}] {d} {gate}")
+    hold = "\n".join(hold)
     return f"""* {title} at {env['corner']}
 .include "{env['header']}"
 .include "{netlist}"
 .include "{stdcells}"
 
-* Supplies: VDD through 0.5 ohm and 1 nH, VREF through 1 ohm and 1 nH.
+* Supplies: VDD through 0.5 ohm (no inductance: the core has no decoupling
+* of its own, and 1 nH rang at every clock edge and tripled the time points),
+* VREF through 1 ohm and 1 nH.
 Vsup vdd_s 0 DC {vdd}
-Rsup vdd_s vdd_l 0.5
-Lsup vdd_l vdd 1n
+Rsup vdd_s vdd 0.5
 Vref_s vref_s 0 {vref_src}
 Rref vref_s vref_l 1
 Lref vref_l vref 1n
 
-* Clock: 16 MHz, 0.2 ns edges, 50 ohm, then a kit buffer.
-Vclk clk_s 0 PULSE(0 {vdd} {T_EDGE0 - 0.1e-9:.6e} 0.2n 0.2n {PERIOD / 2 - 0.2e-9:.6e} {PERIOD:.6e})
-Rclk clk_s clk_r 50
-Xbclk clk clk_r vdd 0 sg13g2_buf_1
-
+* Bench clock as a digital source (clock.txt: 16 MHz, first rising edge at
+* {T_EDGE0 * 1e9:g} ns): the sequencer runs on it directly, the comparator gets it
+* through a bridge with 0.2 ns edges (an analog clock read back through a
+* bridge would cut the time step at every threshold crossing).
+Aclk [clk_d] clksrc
+.model clksrc d_source input_file="clock.txt"
 * Sequencer (the controller's part): {{cmp, clk}} in, {{x, t, conn, en, az}} out.
-Aadc [cmp_b clk] [cmp_d clk_d] adcb
+Aadc [cmp_b] [cmp_d] adcb
 .model adcb adc_bridge in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12
-Aseq [cmp_d clk_d] [{xbits} {tbits} conn_d en_d az_d] seq
+Aseq [cmp_d clk_d] [{xbits} {tbits} conn_q en_q az_q] seq
 .model seq d_cosim simulation="ivlng" sim_args=["compbench_seq.vvp"]
-Adac [{tbits} en_d az_d] [t6_s t5_s t4_s t3_s t2_s t1_s t0_s en_s az_s] dacv
+Ahold [hold1 hold0] holdsrc
+.model holdsrc d_source input_file="hold.txt"
+{hold}
+.model hand d_and rise_delay=1e-12 fall_delay=1e-12
+.model hor d_or rise_delay=1e-12 fall_delay=1e-12
+Adac [{tdig} en_d az_d clk_d] [t6_s t5_s t4_s t3_s t2_s t1_s t0_s en_s az_s clk_s] dacv
 .model dacv dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 Adacx [{xdig} conn_d] [{xana} conn_a] dacx
 .model dacx dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
-* Digital inputs of the comparator through kit buffers (its driver in the ADC).
+* Clock: 16 MHz, 0.2 ns edges, 50 ohm, then a kit buffer; the other digital
+* inputs of the comparator through kit buffers too (its drivers in the ADC).
+Rclk clk_s clk_r 50
+Xbclk clk clk_r vdd 0 sg13g2_buf_1
 Xben en en_s vdd 0 sg13g2_buf_1
 Xbaz az az_s vdd 0 sg13g2_buf_1
 {chr(10).join(f'Xbt{k} t{k} t{k}_s vdd 0 sg13g2_buf_1' for k in range(6, -1, -1))}
@@ -133,6 +156,10 @@ Sn inn_s inn conn_a 0 swsrc
 Xcp inp 0 cap_cmim w={C_TOP}u l={C_TOP}u
 Xcn inn 0 cap_cmim w={C_TOP}u l={C_TOP}u
 
+* The SR latch starts in a state (else the operating point sits on its
+* metastable point, the solver falls back to a transient start and the
+* sequencer's events never begin).
+.nodeset v(outp)=0 v(outn)={vdd}
 Xdut inp inn clk en az t6 t5 t4 t3 t2 t1 t0 outp outn vref vdd 0 lagaz_comp
 * Loads: a kit buffer on each output; cmp for the sequencer from outp's.
 Xlp cmp_b outp vdd 0 sg13g2_buf_1
@@ -188,31 +215,6 @@ def parse_sequencer(text):
     return decisions, codes, ended
 
 
-def flip_bracket(pairs):
-    """(lo, hi): the input at which the decision flips lies between lo, the
-    highest input that gave 0, and hi, the lowest that gave 1 (same unit as the
-    inputs). Raises BenchError when one decision never occurred (the flip lies
-    outside what was searched) or the decisions overlap (not monotonic)."""
-    if not pairs:
-        raise BenchError("no decisions")
-    zeros = [x for x, c in pairs if c == 0]
-    ones = [x for x, c in pairs if c == 1]
-    if not zeros or not ones:
-        side = "above" if not zeros else "below"
-        raise BenchError(f"flip point {side} the searched inputs {min(x for x, _ in pairs)}..{max(x for x, _ in pairs)}")
-    lo, hi = max(zeros), min(ones)
-    if lo >= hi:
-        raise BenchError(f"decisions not monotonic in the input: 0 at {lo}, 1 at {hi}")
-    return lo, hi
-
-
-def offset_mv(pairs):
-    """Vos in mV from a search in microvolts: minus the middle of the flip
-    bracket. Returns (vos_mv, half_width_mv)."""
-    lo, hi = flip_bracket(pairs)
-    return -(lo + hi) / 2e3, (hi - lo) / 2e3
-
-
 def figure(text, name):
     """Value of the last 'name = number' line of an ngspice output."""
     value = None
@@ -226,7 +228,16 @@ def figure(text, name):
 
 
 def write_plan(run_dir, lines):
+    """The sequencer's program (plan.txt) and the bench clock (clock.txt),
+    which runs a cycle past the plan's last edge."""
     Path(run_dir, "plan.txt").write_text("\n".join(lines) + "\nE\n")
+    edges = plan_edges(lines) + 1
+    rows = ["0.0 0s"]
+    for k in range(edges):
+        rows.append(f"{T_EDGE0 + k * PERIOD:.6e} 1s")
+        rows.append(f"{T_EDGE0 + (k + 0.5) * PERIOD:.6e} 0s")
+    Path(run_dir, "clock.txt").write_text("\n".join(rows) + "\n")
+    Path(run_dir, "hold.txt").write_text("0.0 1s 0s\n1.0e-09 0s 1s\n")
 
 
 def plan_edges(lines):
@@ -257,9 +268,165 @@ def stop_time(lines):
 
 
 def main_guard(bench, body):
-    """Runs body(); any BenchError ends the bench with a non-zero exit."""
+    """Runs body(); a failed simulation or measure ends the bench with a
+    non-zero exit, before any figure is printed."""
     try:
         body()
-    except BenchError as err:
+    except (BenchError, MeasureError) as err:
         print(f"{bench}: {err}", file=sys.stderr)
         sys.exit(1)
+
+
+def _static_inputs(vdd, code):
+    """DC levels for t[6:0] through kit buffers (code fixed)."""
+    lines = []
+    for k in range(6, -1, -1):
+        level = vdd if (code >> k) & 1 else 0.0
+        lines.append(f"Vt{k}_s t{k}_s 0 DC {level}")
+        lines.append(f"Xbt{k} t{k} t{k}_s vdd 0 sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+def noise_deck(env, code=64, v_drain_drop=0.3):
+    """Operating point and .noise of the first stage in evaluation: strobe on
+    (clk=0, en=1), the drains fn/fp held at VDD - v_drain_drop through 1 H
+    (a DC short, open at the frequencies of interest: the pair's current and
+    noise both flow into the same drain impedance, so the input-referred
+    density is that of the first stage), code fixed, inputs at vcm.
+    Prints the gm/Id of a main and a nulling device, and writes the
+    input-referred density (noise_in.txt) and the density at the vcm tap
+    (noise_vcm.txt, to check that the rppd string is not silent)."""
+    vdd, vref, vcm = float(env["vdd"]), float(env["vref"]), float(env["vcm"])
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
+    return f"""* lagaz_comp first stage in evaluation: gm/Id and noise at {env['corner']}
+.include "{env['header']}"
+.include "{env['netlist']}"
+.include "{stdcells}"
+Vsup vdd 0 DC {vdd}
+Vref_s vref 0 DC {vref}
+Vp inp 0 DC {vcm} AC 1
+Vn inn 0 DC {vcm}
+Vclk_s clk_s 0 DC 0
+Xbclk clk clk_s vdd 0 sg13g2_buf_1
+Ven_s en_s 0 DC {vdd}
+Xben en en_s vdd 0 sg13g2_buf_1
+Vaz_s az_s 0 DC 0
+Xbaz az az_s vdd 0 sg13g2_buf_1
+{_static_inputs(vdd, code)}
+Vfn fn_b 0 DC {vdd - v_drain_drop}
+Lfn fn_b xdut.fn 1
+Vfp fp_b 0 DC {vdd - v_drain_drop}
+Lfp fp_b xdut.fp 1
+.nodeset v(outp)=0 v(outn)={vdd}
+Xdut inp inn clk en az t6 t5 t4 t3 t2 t1 t0 outp outn vref vdd 0 lagaz_comp
+.control
+op
+let gm_main = @n.xdut.xm1.nsg13_lv_nmos[gm]
+let id_main = @n.xdut.xm1.nsg13_lv_nmos[ids]
+let gm_null = @n.xdut.xmnulp.nsg13_lv_nmos[gm]
+let id_null = @n.xdut.xmnulp.nsg13_lv_nmos[ids]
+let gmid_main = gm_main / id_main
+let gmid_null = gm_null / id_null
+let gm_ratio = gm_null / gm_main
+let i_string = -i(vref_s)
+print gmid_main gmid_null gm_ratio id_main i_string
+print v(xdut.trim_p) v(xdut.trim_n) v(xdut.vcm)
+* each noise analysis makes a spectrum plot (noise1, noise3) and a total plot
+noise v(xdut.fn, xdut.fp) vp dec 10 1k 100G
+set wr_singlescale
+setplot noise1
+wrdata noise_in.txt inoise_spectrum
+noise v(xdut.vcm) vp dec 10 1k 100G
+setplot noise3
+wrdata noise_vcm.txt onoise_spectrum
+echo "BENCH_DONE"
+.endc
+.end
+"""
+
+
+def powerup_deck(env, stop=4e-6, ramp=100e-9, code=64):
+    """Power-up with the clock stopped: VREF from 0 V (ramp, through 1 ohm and
+    1 nH), az=1, code fixed, both inputs on their 2.2 pF top plates and
+    nothing else, everything at 0 V to start (VREF, vcm, top plates). Writes
+    vcm, trim_p and trim_n (powerup.txt)."""
+    vdd, vref = float(env["vdd"]), float(env["vref"])
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
+    return f"""* lagaz_comp power-up: vcm and trim settling at {env['corner']}
+.include "{env['header']}"
+.include "{env['netlist']}"
+.include "{stdcells}"
+Vsup vdd 0 DC {vdd}
+Vref_s vref_s 0 PWL(0 0 {ramp:.6e} {vref})
+Rref vref_s vref_l 1
+Lref vref_l vref 1n
+Vclk_s clk_s 0 DC {vdd}
+Xbclk clk clk_s vdd 0 sg13g2_buf_1
+Ven_s en_s 0 DC 0
+Xben en en_s vdd 0 sg13g2_buf_1
+Vaz_s az_s 0 DC {vdd}
+Xbaz az az_s vdd 0 sg13g2_buf_1
+{_static_inputs(vdd, code)}
+Xcp inp 0 cap_cmim w={C_TOP}u l={C_TOP}u
+Xcn inn 0 cap_cmim w={C_TOP}u l={C_TOP}u
+.nodeset v(outp)=0 v(outn)={vdd}
+Xdut inp inn clk en az t6 t5 t4 t3 t2 t1 t0 outp outn vref vdd 0 lagaz_comp
+.control
+save v(xdut.vcm) v(xdut.trim_p) v(xdut.trim_n) v(inp) v(inn)
+tran 1n {stop:.6e} 0 10n
+set wr_singlescale
+wrdata powerup.txt v(xdut.vcm) v(xdut.trim_p) v(xdut.trim_n) v(inp) v(inn)
+echo "BENCH_DONE"
+.endc
+.end
+"""
+
+
+def read_columns(path, ncol):
+    """A wrdata file (single scale) as an array of ncol columns; raises
+    BenchError when it is missing, empty or of another width."""
+    import numpy as np
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as err:
+        raise BenchError(f"{path.name} unreadable: {err}")
+    if data.shape[0] < 2 or data.shape[1] != ncol:
+        raise BenchError(f"{path.name}: {data.shape} instead of (n, {ncol})")
+    return data
+
+
+def run_plan(env, run_dir, name, plan, netlist=None, control_pre="", control_extra="", save_extra=""):
+    """One transient of the bench deck with the sequencer running `plan`;
+    returns (ngspice output, decisions, calibration codes). Raises when the
+    sequencer did not reach the end of its plan."""
+    compile_sequencer(run_dir)
+    write_plan(run_dir, plan)
+    text = deck(env, stop_time(plan), netlist=netlist, control_extra=control_extra,
+                save_extra=save_extra, title=name)
+    if control_pre:
+        text = text.replace(".control\n", ".control\n" + control_pre + "\n", 1)
+    out = run_ngspice(text, run_dir, name)
+    decisions, codes, ended = parse_sequencer(out)
+    if not ended:
+        raise BenchError(f"{name}: the sequencer did not reach the end of its plan")
+    return out, decisions, codes
+
+
+def mismatch_tags(text):
+    """The drawn threshold shifts printed by MISMATCH_PRINT (to check that two
+    ngspice processes simulated the same mismatch sample)."""
+    tags = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*(@n\.xdut\.\w+\.nsg13_lv_nmos\[delvto\])\s*=\s*([-+0-9.eE]+)", line)
+        if m:
+            tags[m.group(1)] = float(m.group(2))
+    if not tags:
+        raise BenchError("no mismatch tags printed")
+    return tags
+
+
+MISMATCH_PRINT = ("print @n.xdut.xm1.nsg13_lv_nmos[delvto] @n.xdut.xm2.nsg13_lv_nmos[delvto] "
+                  "@n.xdut.xmnulp.nsg13_lv_nmos[delvto] @n.xdut.xmnuln.nsg13_lv_nmos[delvto]")

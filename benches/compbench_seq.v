@@ -25,15 +25,18 @@
 //                           search idf on the first strobe, idl on the last
 //   E                       end: prints "END"
 // Every printed line starts with "SEQ " so that the bench can find it.
-// Ports: one input vector {cmp, clk} and one output vector (tool notes).
+// Ports: one input vector and one output vector (tool notes).
 `timescale 1ps/1ps
 
 module compbench_seq (
     input  logic [1:0]  din,    // {cmp, clk}
     output logic [29:0] dout    // {x[19:0], t[6:0], conn, en, az}
 );
-    wire clk = din[0];
-    wire cmp = din[1];
+    // clk is the bench's digital clock (the analog one is made from it by a
+    // bridge with real edges). The bridge from outp passes a level between
+    // its thresholds as x: only a clean 1 counts as cmp = 1.
+    wire clk = (din[0] === 1'b1);
+    wire cmp = (din[1] === 1'b1);
 
     logic              az   = 1'b1;
     logic              en   = 1'b0;

@@ -1,0 +1,55 @@
+"""Tests of the parsing parts of benches/compbench.py (the sequencer's
+lines, printed figures, the plan's length, mismatch tags)."""
+
+import pytest
+
+import compbench as cb
+
+
+def test_parse_sequencer():
+    text = "\n".join([
+        "noise line", "SEQ DEC 64 0 0 1", "SEQ DEC 64 1 -65536 0",
+        "SEQ CAL 70", "SEQ DEC 2 0 1024 1", "SEQ END 123"])
+    dec, codes, ended = cb.parse_sequencer(text)
+    assert dec == {64: [(0, 1), (-65536, 0)], 2: [(1024, 1)]}
+    assert codes == [70]
+    assert ended
+
+
+def test_parse_sequencer_garbled_and_unfinished():
+    with pytest.raises(cb.BenchError):
+        cb.parse_sequencer("SEQ DEC 64 0 0")
+    with pytest.raises(cb.BenchError):
+        cb.parse_sequencer("SEQ DEC 64 0 0 3")
+    _, _, ended = cb.parse_sequencer("SEQ DEC 64 0 0 1")
+    assert not ended
+
+
+def test_figure_last_value_and_missing():
+    text = "tint = 1.0e-09\nother = 2\ntint = 2.5e-09\n"
+    assert cb.figure(text, "tint") == pytest.approx(2.5e-9)
+    assert cb.figure("v(xdut.trim_p) = 6.0e-01", "v(xdut.trim_p)") == pytest.approx(0.6)
+    with pytest.raises(cb.BenchError):
+        cb.figure(text, "tdec")
+    with pytest.raises(cb.BenchError):
+        cb.figure("tint = garbage", "tint")
+
+
+def test_plan_edges():
+    # first edge, W 2, a search of 14 every cycle, calibration of 8 + 56,
+    # five frames of 16, then a search of 3 every 4 cycles
+    plan = ["A 0", "C 1", "W 2", "S 64 0 65536 14 1", "K 8", "F 1 0 1024 2 0 1024 5",
+            "R 65 0 1024 3 4", "T 3"]
+    assert cb.plan_edges(plan) == 1 + 2 + 14 + 64 + 80 + 12
+    with pytest.raises(cb.BenchError):
+        cb.plan_edges(["Q 1"])
+    assert cb.stop_time(["W 2"]) == pytest.approx(cb.T_EDGE0 + 2.5 * cb.PERIOD)
+
+
+def test_mismatch_tags():
+    text = ("@n.xdut.xm1.nsg13_lv_nmos[delvto] = 1.5e-03\n"
+            "@n.xdut.xm2.nsg13_lv_nmos[delvto] = -2.0e-03\n")
+    tags = cb.mismatch_tags(text)
+    assert tags["@n.xdut.xm2.nsg13_lv_nmos[delvto]"] == pytest.approx(-2e-3)
+    with pytest.raises(cb.BenchError):
+        cb.mismatch_tags("nothing here")

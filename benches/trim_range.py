@@ -4,7 +4,8 @@
 One transient (the bench sequencer, compbench_seq.v, strobing every clock,
 input through 1 kohm onto 2.2 pF a side) finds Vos by binary search on the
 input at codes 64, 65, 63, 127 and 0, two cycles after each code change (the
-first, coarse steps of each search tolerate the trim nodes still settling).
+first, coarse steps of each search tolerate the trim nodes still settling):
+brackets of 64 uV at code 64, 32 uV at 63 and 65, 1 mV at 0 and 127.
 Vos = -(v(inp) - v(inn) at the flip), so Vos > 0 says 1 at zero input.
 Printed:
   vos0_mv, vos63_mv, vos64_mv, vos65_mv, vos127_mv
@@ -41,11 +42,11 @@ BENCH = "trim_range"
 # code, search command (S: from x0 = 0; R: from where the last search ended)
 PLAN = [
     "A 0", "C 1", "W 2",
-    "S 64 0 65536 14 1",             # +-131 mV, 16 uV
-    "T 65", "W 2", "R 65 0 1024 9 1",    # +-2 mV about Vos(64), 8 uV
-    "T 63", "W 2", "R 63 0 2048 10 1",   # +-4 mV about Vos(65), 8 uV
-    "T 127", "W 2", "S 127 0 65536 12 1",  # +-131 mV, 64 uV
-    "T 0", "W 2", "S 0 0 65536 12 1",
+    "S 64 0 65536 12 1",                 # +-131 mV, 64 uV
+    "T 65", "W 2", "R 65 0 1024 7 1",    # +-2 mV about Vos(64), 32 uV
+    "T 63", "W 2", "R 63 0 2048 8 1",    # +-4 mV about Vos(65), 32 uV
+    "T 127", "W 2", "S 127 0 65536 8 1",   # +-131 mV, 1 mV
+    "T 0", "W 2", "S 0 0 65536 8 1",
 ]
 K_BOLTZMANN = 1.380649e-23
 

@@ -55,7 +55,8 @@ that CI makes.
      - A-half driver inverts ``dn``; B-half driver is non-inverting (two
        stages, the last between GND and VREF).
      - Bench ``cdac_step`` prints the top-plate step for one ``dn`` and one
-       ``up`` (project rows cdac_dn8_sign, cdac_up8_sign); bench ``adc``.
+       ``up`` (project rows cdac_dn8_sign, cdac_up8_sign: -222 and +222 mV
+       in ``signoff sim`` runs at the four corners); bench ``adc``.
    * - D5
      - Trim sign stated only as an outcome; a wrong wiring makes the offset
        rise with code (+10 mV raw ends at code 127 with +48 mV).
@@ -86,8 +87,14 @@ that CI makes.
      - degrades reliability
      - Cycle 0 clears ``hi``/``lo`` with ``az`` = 1 (top plates at vcm);
        ``smp`` rises at cycle 1.
-     - Controller sequence in ``tests/sar_tb.sv``; the bootstrap stress
-       bench is described under "Runs" below.
+     - Controller sequence in ``tests/sar_tb.sv``; bench ``boot_stress``
+       (project row boot_oxide, at most 1.65 V, every corner) steps the
+       input 0.15 to 1.05 V while ``smp`` = 0 and prints the largest
+       gate, drain and source pair of any device of ``lagaz_boot``
+       (1.44 to 1.49 V in ``signoff sim`` runs at the four corners). Pairs
+       with the substrate reach about 2.1 V (``vmax_bulk_v``, printed, not
+       held): the boosted gate over the grounded p-substrate while the
+       channel is on; an isolated p-well would bound them (not tried).
    * - D9
      - One driver per unit: about 5,300 MOS, 30-50 min per corner.
      - breaks CI time
@@ -110,19 +117,35 @@ that CI makes.
      - Not covered yet: the flow bench (the flow's issue).
    * - R1
      - No whole-ADC run has an offset to trim, so a broken calibration path
-       (trim bus reversed or stuck) passes every row.
-     - breaks residual in use, unseen by dc_fit
-     - See "Second round" below.
-     - See "Second round" below.
+       (trim bus wired in reverse at the top, or stuck at 64) passes every
+       row: at zero offset a reversed bus still ends at code 63.
+     - breaks the residual in use, unseen by dc_fit and model_agreement
+     - Suggested: run ``adc`` at tt with fixed-seed mismatch draws of large
+       raw offset of each sign, and hold the fitted line's zero crossing
+       within 1.5 mV plus the fit's quantization error.
+     - Still open, and listed in signoff/pending (``review_r1_adc_offset``):
+       one ``adc`` run takes about 40 minutes of one thread
+       (doc/notes/adc_cpu_time.md), so two more were not added to CI in
+       this issue. ``adc`` prints ``trim_code`` and ``zero_mv`` already.
    * - R2
      - Offset trimmed with rested trim nodes, but conversions strobe every
-       clock: kickback through seven series T-gates shifts the trim nodes.
+       clock: kickback through seven series T-gates shifts the trim nodes
+       (about 17 mV of common kick left at 1 Mohm and 20 fF).
      - breaks residual_offset in use
-     - See "Second round" below.
-     - See "Second round" below.
+     - Trim nodes decoupled (300 fF a side) and the tree sized for the
+       conversion rate (doc/notes/comp_vcm_tau.md).
+     - Bench ``trim_search`` measures the offset left at the first and at
+       the last strobe of a 16-clock conversion frame and reports the
+       worse (row residual_offset, 10 samples at each corner).
    * - R3
      - The 16-clock wait is too short for the decoupled vcm tap to charge
-       at power-up, so early trials use the wrong trim gain.
+       at power-up (tau about 0.58 us with 10 pF and both top plates).
      - breaks residual_offset after power-up
-     - See "Second round" below.
-     - See "Second round" below.
+     - The controller waits 48 cycles (3 us) with ``az`` = 1 and code 64
+       before the first trial; the vcm decoupling is 300 fF, and the tap's
+       time constant with both top plates on ``az`` is about 360 ns at
+       ss_cold (doc/notes/comp_vcm_tau.md), so 3 us is 8 of them.
+     - Bench ``adc`` starts with VDD, VREF, vcm and the top plates at 0 V
+       and calibrates with the first input present; ``trim_range`` prints
+       ``vcm_tau_ns`` and the settling of vcm and the trim nodes at each
+       corner.

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by xschem/gen/mk_boot_sch.py (python3 xschem/gen/mk_boot_sch.py xschem); edit the script, not this file.} -400 -1100 0 0 0.4 0.4 {}
 T {lagaz_boot: bootstrapped NMOS top-plate switch (Abo-Gray style), on while smp = 1} -400 -960 0 0 0.5 0.5 {}
 T {Off (smp = 0): MNB grounds cb, MPC charges ct to VDD, g = 0 through MND1/MND2, MPQ holds p = ct so MPG is off.} -400 -920 0 0 0.3 0.3 {}
 T {On (smp = 1): MNK kicks p low, MPG joins ct to g, MNI lifts cb to vin, so g = vin + about 0.8 VDD (Cb against the parasitics of g and ct).} -400 -890 0 0 0.3 0.3 {}

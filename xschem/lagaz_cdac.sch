@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by xschem/gen/mk_cdac_sch.py (python3 xschem/gen/mk_cdac_sch.py xschem); edit the script, not this file.} -400 -1100 0 0 0.4 0.4 {}
 T {lagaz_cdac: one side of the split-MSB array, 2 x (256,128,...,1) + 2 dummies = 1024 cap_cmim units of 1.15 um square (2.17 fF)} -600 -1000 0 0 0.5 0.5 {}
 T {A half (CAk): bottom plates start at VREF; dn[k] = 1 takes them to GND through one inverter whose output stage is between GND and VREF.} -600 -960 0 0 0.3 0.3 {}
 T {B half (CBk): bottom plates start at GND; up[k] = 1 takes them to VREF through two stages, the last between GND and VREF (non-inverting).} -600 -930 0 0 0.3 0.3 {}

@@ -96,16 +96,13 @@ Xdut vinp vinn clk rst_n {' '.join(BITS)} dvalid cal_done vref vdd 0 lagaz_adc
 
 * The whole ADC has about 1,400 MOS, each about 3.7 us of model evaluation
 * an iteration on this machine (doc/notes/adc_cpu_time.md), so the run is
-* long (38 minutes at tt with the defaults below). reltol 1e-3 (a Newton
-* tolerance of 0.6 mV at 0.6 V, against a fit limit of 2 LSB, 3.5 mV), and
-* xtrtol 7 in place of the truncation tolerance of 1 that XSPICE imposes
-* once d_cosim is in the circuit (half the time points of a 1 us cut: 3,142
-* against 5,452), keep it within CI. Both cost comparator accuracy: offsets
-* moved by 0.3 to 1.5 mV in the comparator's own benches
-* (doc/notes/comp_timestep_offset.md), which the fitted line absorbs.
+* long: 38 minutes at tt. reltol 1e-3 (a Newton tolerance of 0.6 mV at
+* 0.6 V, against a fit limit of 2 LSB, 3.5 mV) keeps it within the bench's
+* minutes. The truncation tolerance stays at the 1 that XSPICE imposes: at 7
+* the run stopped with "timestep too small" at 11.75 us (CI run of commit
+* 6b40faf, tt).
 .control
 option reltol=1e-3
-set xtrtol=7
 save v(dvalid) {' '.join(f'v({b})' for b in BITS)} v(cal_done) {trims} v(vdd_s) v(vref_s) i(vsup) i(vref_s)
 tran 1n {t_stop:.6e}
 meas tran t_cal when v(cal_done)={vdd / 2} rise=1

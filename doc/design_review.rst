@@ -46,8 +46,12 @@ that CI makes.
      - breaks trim_range, residual_offset at ss_cold
      - gm/Id of the main pair measured at ss_cold first; r and delta sized
        from the large-signal bound (doc/notes/trim_gm_ratio.md).
-     - Bench ``trim_range`` at ss_cold on the schematic (rows trim_range,
-       trim_step); the note records gm/Id and r.
+     - Bench ``trim_range`` at every corner on the schematic (rows
+       trim_range, trim_step); it prints gm/Id of both pairs, r and delta.
+       A ``signoff sim`` run at ss_cold read gm/Id 16.7 (main) and 16.7
+       (nulling), r = 0.69, delta = 0.50 mV, a range of +-43 mV and a
+       largest step of 0.82 mV; at tt 11.7, 0.69, 0.50 mV, +-43 mV and
+       0.69 mV.
    * - D4
      - B-half drivers written as inverters: P and N move together and every
        code after b9 is 1.
@@ -98,8 +102,12 @@ that CI makes.
    * - D9
      - One driver per unit: about 5,300 MOS, 30-50 min per corner.
      - breaks CI time
-     - One driver per weight, w or ng scaled; every bench timed at tt.
+     - One driver per weight, w or ng scaled (54 MOS a side); every bench
+       timed at tt.
      - The README's table of bench CPU times; ``minutes`` set per bench.
+       Not met: with about 1,400 MOS the whole-ADC run still takes 38
+       minutes of one thread at tt (doc/notes/adc_cpu_time.md); it stands
+       in signoff/pending as ``adc_cpu_time``.
    * - D10
      - A 1.14 um square MIM is under 1.3 um^2 (MIM.f); the count is 1023
        switched units plus dummies.
@@ -142,9 +150,11 @@ that CI makes.
        at power-up (tau about 0.58 us with 10 pF and both top plates).
      - breaks residual_offset after power-up
      - The controller waits 48 cycles (3 us) with ``az`` = 1 and code 64
-       before the first trial; the vcm decoupling is 300 fF, and the tap's
-       time constant with both top plates on ``az`` is about 360 ns at
-       ss_cold (doc/notes/comp_vcm_tau.md), so 3 us is 8 of them.
+       before the first trial, whose strobe comes 55 cycles (3.44 us) after
+       ``rst_n`` rises; the vcm decoupling is 300 fF. A ``signoff sim`` run
+       of ``trim_range`` at ss_cold, starting from 0 V with both top plates
+       on ``az``, read a vcm time constant of 361 ns and vcm within 0.1 mV
+       after 3.24 us (doc/notes/comp_vcm_tau.md).
      - Bench ``adc`` starts with VDD, VREF, vcm and the top plates at 0 V
        and calibrates with the first input present; ``trim_range`` prints
        ``vcm_tau_ns`` and the settling of vcm and the trim nodes at each

@@ -52,6 +52,24 @@ locked limits, the pending list), `tests/`, `doc/` (design review, notes).
 
 RESULTS_TABLE
 
+## CPU time of the benches
+
+One thread of this machine, at tt unless said; `minutes` in
+`signoff/lagaz.toml` is set from these.
+
+| bench | CPU time | source of the figure |
+|---|---|---|
+| adc (whole ADC, 15.4 us) | 38 min with truncation tolerance 1 (d_cosim's), about half of that with 7 as CI runs it; ss_cold is slower | a hand run of the bench's deck at tt (doc/notes/adc_cpu_time.md); CI_ADC_TIMES |
+| trim_search (one sample) | 16.5 min at truncation tolerance 1, about 8 at 7 as CI runs it | doc/notes/comp_cpu_time.md; CI_SEARCH_TIMES |
+| trim_range | 9.5 min (tt), 8.4 min (ss_cold) | doc/notes/comp_cpu_time.md |
+| comp_tdec | 45 to 50 s | doc/notes/comp_cpu_time.md |
+| cdac_step | 50 s (52 to 55 s at the other corners) | `signoff sim signoff/lagaz.toml cdac_step`, each corner |
+| boot_stress | 30 s | `signoff sim signoff/lagaz.toml boot_stress`, each corner |
+
+The whole-ADC run is far over the ten minutes a corner of design review D9,
+and the comparator benches over their one to three: both stand open in
+`signoff/pending` (doc/notes/adc_cpu_time.md, doc/notes/comp_cpu_time.md).
+
 ## On a fresh machine
 
 The project needs the tools of this machine: ngspice 45 (with XSPICE and

@@ -1,0 +1,31 @@
+# The comparator benches take 8 to 17 minutes, not the 1 to 3 asked
+
+Seen (one thread, this machine, at tt; user CPU from `time`):
+- trim_range (five searches, 53 strobes, plus an .op/.noise run and a
+  power-up run): 9.5 min (tt), 8.4 min (ss_cold).
+- trim_search (raw offset, calibration of 64 cycles with 7 strobes, five
+  conversion frames): 16.5 min a sample.
+- comp_tdec (four strobes, no sequencer): 45 to 50 s.
+
+Cause: the cell has 1,183 MOS of which 1,016 are the two T-gate trees, and
+every one is evaluated at every time point; an iteration costs 6.6 ms with
+the trees against 0.64 ms for the same deck with the trees replaced by two
+resistors (same 5,967 time points and 20,174 iterations for 1.1 us of
+strobing: 134 s against 13 s). A strobing cycle costs about 340 time points
+and an idle one about 125 (clock edges through the kit buffers), with
+trtol=1 (forced by XSPICE, and needed: doc/notes/comp_timestep_offset.md)
+and reltol=1e-4.
+
+Tried: KLU (18 % faster, but its operating point fails:
+doc/notes/comp_op_klu.md); reltol 1e-3 and xtrtol 7 (half the points, but
+the offset moves by 0.3 to 1.5 mV: rejected); VDD without its 1 nH (kept:
+the ringing tripled the points, doc/notes/comp_supply_ringing.md);
+fewer steps in every search (kept: brackets of 32 to 128 uV where it
+matters, 1 mV at codes 0 and 127).
+
+Not tried, for the lead to decide (they change the architecture's
+"two complementary 7-bit T-gate trees"): PMOS-only tree switches (at 0.6 V
+and 1.08 V the PMOS carries the current anyway: a T-gate of 0.5/1 um is
+75 kohm at ss_cold, 1/1 um 74 kohm), which halves the tree devices; the
+scratch cell with them ran 30 s a us of strobing against 54 s (KLU), i.e.
+about 45 % less per bench.

@@ -1,0 +1,62 @@
+# lagaz_comp: gm/Id of the main pair, the gm ratio r and the tap spacing delta
+
+Design review D3: the trim range is capped by the nulling pair's large-signal
+limit, not by the string. The order followed here: measure the main pair's
+gm/Id at ss_cold in its evaluation operating point, then choose r and delta.
+Reference: Enz and Temes, "Circuit Techniques for Reducing the Effects of
+Op-Amp Imperfections", Section IV-E, eq. (31)-(33) (the nulling pair's
+transconductance ratio and the bounds it puts on the correction).
+
+## Where the numbers come from
+
+- "op run": the operating point that `benches/trim_range.py` writes as
+  `trim_range_noise.sp` (strobe on: clk=0, en=1; drains fn/fp held at
+  VDD - 0.3 V through 1 H, i.e. mid-integration; inputs and trim gates at
+  vcm +- delta/2; code 64). It prints gmid_main, gmid_null, gm_ratio,
+  delta_mv. Run at each corner by `signoff sim signoff/lagaz.toml trim_range
+  --corner C` (folders build/signoff/comp_tr_C, and
+  build/signoff/lagaz.sim.trim_range for tt).
+- "search run": the same bench's transient (vos*_mv, range_mv, step_max_mv).
+- Before the final sizes, scratch runs of the same op deck on variants of the
+  cell (not kept) gave gm/Id = 14.2 at ss_cold with a 4 um tail (pair in
+  strong inversion, 73 uA a device) and 16.8 with the 2 um tail kept.
+
+## Sizing
+
+Main pair 4 x 2 um / 0.2 um (W*L = 1.6 um2, sigma(dVth) about 4.4 mV).
+Nulling pair 3 x 1.87 um / 0.2 um on the same tail node, gates at vcm +-
+trim: r = 5.6/8 = 0.70 by geometry. String 180 kohm, window segment 99.8 ohm
+(rppd 2 um x 0.5 um): delta = 0.9 V x 99.8/180k = 0.50 mV, ratiometric.
+
+Range and step, large-signal (tanh form of the pair, the bound that D3
+names): at code k the nulling pair sees Vd = (2k - 127) delta, and
+
+    Vos(0) - Vos(64) = r (2/(gm/Id)) [tanh((gm/Id) 127 delta / 2) + tanh((gm/Id) delta / 2)]
+    step (centre)    = 2 delta r
+
+With the ss_cold numbers (gm/Id = 16.66, r = 0.6915, delta = 0.5008 mV):
+tanh(0.530) = 0.485, so the range is 0.6915 x 120 mV x 0.489 = 40.6 mV by
+the tanh bound and 128 delta r = 44.3 mV linear; the step is 0.693 mV. The
+pair is in moderate inversion, whose characteristic is straighter than tanh,
+so the search finds more than the bound.
+
+| corner | gmid_main | gm_ratio r | delta_mv | expected step 2 delta r | tanh bound | range_mv (search) | steps 63-64, 64-65 | run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11.71 | 0.694 | 0.5045 | 0.700 | 42.6 | 43.2 | 0.672, 0.688 | trim_range tt |
+| ss_cold | 16.66 | 0.692 | 0.5008 | 0.693 | 40.6 | 43.2 | 0.640, 0.816 | trim_range ss_cold |
+
+(The search brackets are 1 mV wide at codes 0 and 127 and 32 to 64 uV at
+63, 64, 65. At ss_cold the two centre steps differ by 0.18 mV against a
+symmetric expectation; searches of the same code with other histories moved
+Vos(64) by about 50 uV, and the trim voltage itself steps by 1.00 mV each
+way (trim_p - trim_n read from the waveforms), so the asymmetry sits in the
+comparator, not the string: open.)
+
+## Noise
+
+The nulling pair adds its own noise (about sqrt(1 + r) on the pair's part)
+and brings the trim nodes' kT/C: r sqrt(2 kT / C_trim) = 0.13 mV at 125 C
+with 300 fF a side. The .noise estimate (trim_range noise_mv: density
+weighted by |sinc(pi f tint)|^2 of the integration, 1 kHz to 100 GHz,
+main and nulling pairs, trees and string included): 0.247 mV at tt, 0.198 mV
+at ss_cold, target 0.3 mV.

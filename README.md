@@ -50,7 +50,56 @@ locked limits, the pending list), `tests/`, `doc/` (design review, notes).
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematics (no block is drawn yet), simulated in
+ngspice with the kit's models; "met" and "open" are signoff's verdicts on
+the specification's locked limits, and every open row is listed with its
+reason in `signoff/pending`. The whole `signoff run` was not completed in
+this session (it needs about an hour and a half of 8 cores); the figures
+come from the runs named under the table, of the same benches and cells.
+
+| row | figure | limit | corner | value | verdict | run |
+|---|---|---|---|---|---|---|
+| dc_fit_typ | adc.fit_err_lsb | <= 2 LSB | tt | 0.006 | met | A |
+| dc_fit | adc.fit_err_lsb | <= 2 LSB | tt, ss_cold, ss_hot, ff_hot | 0.006, SSC_FIT, 0.46, 1.29 | SSC_VERDICT | A, B |
+| gain_error (stretch) | adc.gain_err_pct | reported | tt, ss_hot, ff_hot | 1.64, 1.53, 1.56 % | printed | A |
+| power | adc.power_uw | <= 250 uW | tt | 16.0 | met | A |
+| residual_offset | trim_search.residual_mv | <= 1.5 mV, 10 samples a corner | tt | 0.70 to 1.86 (4 samples), one sample stopped | open | C |
+| trim_range | trim_range.range_mv | >= 25 mV | tt, ss_cold, ss_hot, ff_hot | 43.2, 43.2, 41.1, not measured | met where run | D, E |
+| trim_step | trim_range.step_max_mv | <= 1 mV | tt, ss_cold, ss_hot, ff_hot | 0.69, 0.82, 0.70, not measured | met where run | D, E |
+| decision_time | comp_tdec.tdec_ns | <= 20 ns | ss_cold, ss_hot | 0.97, 0.96 | met | F |
+| sndr | model.sndr_db | >= 57 dB | all | not built | open | |
+| model_agreement | adc.model_diff_lsb | <= 1 LSB | all | not built | open | |
+| dnl (stretch) | model.dnl_lsb | <= 0.5 LSB | all | not built | printed | |
+| residual_hot (stretch) | trim_drift.residual_hot_mv | <= 3 mV | tt | not run here | printed | |
+| logic_bench, logic_reset | logic.* | 0 | tt | not built (tests/sar_tb.sv: 64 passed, 0 failed) | open | G |
+| flow_setup, flow_hold, flow_drc | flow.* | >= 0 ns, 0 | tt | not built | open | |
+| cdac_dn8_sign, cdac_up8_sign (project) | cdac_step.dn8_step_mv, up8_step_mv | <= -150, >= 150 mV | all four | -222.0, +222.0 | met | H |
+| cdac_settle (project) | cdac_step.settle_lsb | <= 0.25 LSB | all four | 0.0011 to 0.0056 | met | H |
+| boot_oxide (project) | boot_stress.vmax_v | <= 1.65 V | all four | 1.40 to 1.49 | met | H |
+
+Runs (all `signoff sim` of `signoff/lagaz.toml` on this machine, one thread
+a run):
+- A: `adc -j 4` at commit 9baf91b (the bench and cells as committed now,
+  but for comments and `minutes`): tt, ss_hot, ff_hot.
+- B: `adc --corner ss_cold` at commit 5472e3e.
+- C: the first samples of `trim_search` at tt in a `.ci/run` of commit
+  6b40faf, stopped after its whole-ADC run failed (doc/notes/trim_search_trtol.md).
+- D: `trim_range` at tt and at ss_cold (the comparator's design runs, cell
+  and bench as committed).
+- E: `trim_range --corner ss_hot,ff_hot` at commit 6b40faf; at ff_hot the
+  bench had not finished after its 30 minutes, which are now 60.
+- F: `comp_tdec --corner ss_cold,ss_hot` at commit 5472e3e.
+- G: `make test` on a clean clone.
+- H: `cdac_step` and `boot_stress` at each corner (the blocks' design runs,
+  cells and benches as committed).
+
+The whole ADC at tt (run A): VDD and VREF ramp from 0 V, the calibration
+ends on trim code 63, and the eight inputs -800.7, -572.2, -343.7, -115.1,
++115.1, +343.7, +572.2 and +800.7 mV read 49, 181, 313, 445, 578, 710, 842
+and 974; the fitted line gives a full scale of +-0.886 V (gain error
++1.64 %) and its 511/512 transition at 0.0 mV; VDD and VREF draw 16.0 uW.
+The controller's own power (design review D11) is not in that figure and
+is not estimated yet (the flow's issue).
 
 ## CPU time of the benches
 

@@ -43,7 +43,9 @@ table for what is met and what is still open.
 ```
 
 Sources: `xschem/` (one schematic and symbol a block; `lagaz_adc.sch` is
-the top, written from the table in `xschem/mk_lagaz_adc.py`), `rtl/` (the
+the top, written from the table in `xschem/mk_lagaz_adc.py`, and
+`lagaz_boot.sch` and `lagaz_cdac.sch` are written by the scripts in
+`xschem/gen/`, with their symbols; the schematics say so), `rtl/` (the
 controller, its d_cosim wrapper), `benches/` (ngspice decks and command
 benches), `model/` (measurement code), `signoff/` (configuration, the
 locked limits, the pending list), `tests/`, `doc/` (design review, notes).
@@ -53,9 +55,10 @@ locked limits, the pending list), `tests/`, `doc/` (design review, notes).
 Every figure is from the schematics (no block is drawn yet), simulated in
 ngspice with the kit's models; "met" and "open" are signoff's verdicts on
 the specification's locked limits, and every open row is listed with its
-reason in `signoff/pending`. The whole `signoff run` was not completed in
-this session (it needs about an hour and a half of 8 cores); the figures
-come from the runs named under the table, of the same benches and cells.
+reason in `signoff/pending`. No whole `signoff run` has been run to its
+end for this commit (it needs about an hour and a half of 8 cores); the
+figures come from the runs named under the table, of the same benches and
+cells.
 
 | row | figure | limit | corner | value | verdict | run |
 |---|---|---|---|---|---|---|

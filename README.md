@@ -63,7 +63,7 @@ cells.
 | row | figure | limit | corner | value | verdict | run |
 |---|---|---|---|---|---|---|
 | dc_fit_typ | adc.fit_err_lsb | <= 2 LSB | tt | 0.006 | met | A |
-| dc_fit | adc.fit_err_lsb | <= 2 LSB | tt, ss_cold, ss_hot, ff_hot | 0.006, SSC_FIT, 0.46, 1.29 | SSC_VERDICT | A, B |
+| dc_fit | adc.fit_err_lsb | <= 2 LSB | tt, ss_cold, ss_hot, ff_hot | 0.006, not measured, 0.46, 1.29 | met where run | A, B |
 | gain_error (stretch) | adc.gain_err_pct | reported | tt, ss_hot, ff_hot | 1.64, 1.53, 1.56 % | printed | A |
 | power | adc.power_uw | <= 250 uW | tt | 16.0 | met | A |
 | residual_offset | trim_search.residual_mv | <= 1.5 mV, 10 samples a corner | tt | 0.70 to 1.86 (4 samples), one sample stopped | open | C |
@@ -84,7 +84,9 @@ Runs (all `signoff sim` of `signoff/lagaz.toml` on this machine, one thread
 a run):
 - A: `adc -j 4` at commit 9baf91b (the bench and cells as committed now,
   but for comments and `minutes`): tt, ss_hot, ff_hot.
-- B: `adc --corner ss_cold` at commit 5472e3e.
+- B: `adc --corner ss_cold` at commit 5472e3e: still running after 61
+  minutes of one thread when this table was written (the bench's `minutes`
+  is 110).
 - C: the first samples of `trim_search` at tt in a `.ci/run` of commit
   6b40faf, stopped after its whole-ADC run failed (doc/notes/trim_search_trtol.md).
 - D: `trim_range` at tt and at ss_cold (the comparator's design runs, cell

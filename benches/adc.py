@@ -8,12 +8,20 @@ converted and read on dvalid (design review D1). Printed: fit_err_lsb,
 gain_err_pct, fs_v, zero_mv, power_uw (VDD and VREF over seven whole
 conversions), trim_code and code1..code8, vin1_mv..vin8_mv.
 
-Sources: VDD through 0.5 ohm and 1 nH, VREF through 1 ohm and 1 nH, clock
+Sources: VDD through 0.5 ohm, VREF through 1 ohm and 1 nH, clock
 and rst_n through 50 ohm and 1 kohm with 0.2 ns and 1 ns edges, each input
 through 100 ohm with 2 ns edges. signoff runs it as a command bench:
 $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the leaves)
 are included in the deck written here, in $SIGNOFF_DIR.
+
+--vos-mv X (benches adc_vos_pos and adc_vos_neg, second review case R1):
+the leaves' netlist is copied with an ideal source of X mV in series with
+the gate of the comparator's main device on inp, standing for a mismatch
+draw with a large raw offset of known sign; the calibration must trim it,
+so the fitted line's zero crossing (zero_abs_mv) stays small.
 """
+
+import argparse
 
 import os
 import re
@@ -23,6 +31,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import compbench  # noqa: E402
 import dcfit  # noqa: E402
 import readout  # noqa: E402
 
@@ -59,7 +69,7 @@ def input_waves(vin, vcm, t_cal):
     return pwl(p), pwl(n)
 
 
-def deck(env, vin):
+def deck(env, vin, netlist):
     vdd, vref, vcm = float(env["vdd"]), float(env["vref"]), float(env["vcm"])
     first_edge = CLK_START + 3 * PERIOD          # the first rising edge after rst_n rises
     t_cal = first_edge + CAL_CYCLES * PERIOD     # about when cal_done rises
@@ -70,14 +80,15 @@ def deck(env, vin):
     trims = " ".join(f"v(xdut.t{k})" for k in range(6, -1, -1))
     return f"""* Lagaz whole ADC at {env['corner']}
 .include "{env['header']}"
-.include "{env['netlist']}"
+.include "{netlist}"
 .include "lagaz_adc_top.spice"
 .include "{ROOT}/rtl/lagaz_sar.spice"
 
-* Supplies from 0 V, through the bench's source impedances.
+* Supplies from 0 V, through the bench's source impedances. VDD has no
+* inductance: with 1 nH its current rang at every clock edge and the step
+* control followed it, 3.2 times the time points (doc/notes/adc_vdd_inductor.md).
 Vsup vdd_s 0 PWL(0 0 200n {vdd})
-Rsup vdd_s vdd_l 0.5
-Lsup vdd_l vdd 1n
+Rsup vdd_s vdd 0.5
 Vref_s vref_s 0 PWL(0 0 200n {vref})
 Rref vref_s vref_l 1
 Lref vref_l vref 1n
@@ -96,7 +107,7 @@ Xdut vinp vinn clk rst_n {' '.join(BITS)} dvalid cal_done vref vdd 0 lagaz_adc
 
 * The whole ADC has about 1,400 MOS, each about 3.7 us of model evaluation
 * an iteration on this machine (doc/notes/adc_cpu_time.md), so the run is
-* long: 38 minutes at tt. reltol 1e-3 (a Newton tolerance of 0.6 mV at
+* long. reltol 1e-3 (a Newton tolerance of 0.6 mV at
 * 0.6 V, against a fit limit of 2 LSB, 3.5 mV) keeps it within the bench's
 * minutes. The truncation tolerance stays at the 1 that XSPICE imposes: at 7
 * the run stopped with "timestep too small" at 11.75 us (CI run of commit
@@ -104,7 +115,7 @@ Xdut vinp vinn clk rst_n {' '.join(BITS)} dvalid cal_done vref vdd 0 lagaz_adc
 .control
 option reltol=1e-3
 save v(dvalid) {' '.join(f'v({b})' for b in BITS)} v(cal_done) {trims} v(vdd_s) v(vref_s) i(vsup) i(vref_s)
-tran 1n {t_stop:.6e}
+tran 1n {t_stop:.6e} 0 5n
 meas tran t_cal when v(cal_done)={vdd / 2} rise=1
 let p_vdd = -v(vdd_s)*i(vsup)
 let p_vref = -v(vref_s)*i(vref_s)
@@ -143,13 +154,23 @@ def figure(text, name):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="whole-ADC bench (run through signoff)")
+    parser.add_argument("--vos-mv", type=float, default=None,
+                        help="extra offset in series with the comparator's main device on inp, mV")
+    args = parser.parse_args()
     env = environment()
     folder = Path(env["dir"])
     vin = dcfit.dc_inputs()
+    netlist = env["netlist"]
+    if args.vos_mv is not None:
+        try:
+            netlist = compbench.netlist_with_offset(netlist, args.vos_mv, folder)
+        except compbench.BenchError as err:
+            sys.exit(f"adc: {err}")
     (folder / "lagaz_sar.vvp").unlink(missing_ok=True)
     (folder / "lagaz_sar.vvp").symlink_to(ROOT / "build" / "lagaz_sar.vvp")
     (folder / "lagaz_adc_top.spice").write_text(top_only(ROOT / "build" / "xschem" / "lagaz_adc.spice"))
-    (folder / "adc.sp").write_text(deck(env, vin))
+    (folder / "adc.sp").write_text(deck(env, vin, netlist))
     with open(folder / "adc.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "adc.log").read_text(errors="replace")
@@ -176,6 +197,9 @@ def main():
     print(f"gain_err_pct = {figures['gain_err_pct']:.4f}")
     print(f"fs_v = {figures['fs_v']:.5f}")
     print(f"zero_mv = {1e3 * figures['zero_v']:.4f}")
+    print(f"zero_abs_mv = {1e3 * abs(figures['zero_v']):.4f}")
+    if args.vos_mv is not None:
+        print(f"extra_offset_mv = {args.vos_mv:.3f}")
     print(f"power_uw = {1e6 * power:.3f}")
     print(f"trim_code = {trim}")
     for i, (v, code) in enumerate(zip(vin, codes), 1):

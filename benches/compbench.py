@@ -71,7 +71,8 @@ def compile_sequencer(run_dir):
 def netlist_with_offset(netlist, extra_mv, run_dir):
     """A copy of the cell netlist with an ideal source of extra_mv in series
     with the gate of the main device on inp (XM1): a deliberate extra input
-    offset for checking the search (test hook, never used by signoff)."""
+    offset of known sign. Used by trim_search's test hook and by the adc
+    bench's --vos-mv (benches adc_vos_pos and adc_vos_neg)."""
     text = Path(netlist).read_text()
     pattern = re.compile(r"^(XM1 fn )inp( )", re.M)
     if len(pattern.findall(text)) != 1:
@@ -141,7 +142,13 @@ Ahold [hold1 hold0] holdsrc
 {hold}
 .model hand d_and rise_delay=1e-12 fall_delay=1e-12
 .model hor d_or rise_delay=1e-12 fall_delay=1e-12
-Adac [{tdig} en_d az_d clk_d] [t6_s t5_s t4_s t3_s t2_s t1_s t0_s en_s az_s clk_s] dacv
+* The comparator's clock is held high while en = 0 (clk_g = clk OR NOT en):
+* its strobe, NOR(clk, NOT en), is then low as with the clock running, and
+* the clock edges of the cycles without a strobe (half of every calibration
+* and frame) cost no time points (doc/notes/comp_cpu_time.md). en changes
+* just after a rising edge, while clk is high, so no strobe is cut short.
+Aclkg [clk_d ~en_d] clk_g hor
+Adac [{tdig} en_d az_d clk_g] [t6_s t5_s t4_s t3_s t2_s t1_s t0_s en_s az_s clk_s] dacv
 .model dacv dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 Adacx [{xdig} conn_d] [{xana} conn_a] dacx
 .model dacx dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
@@ -264,6 +271,8 @@ def plan_edges(lines):
             edges += args[3] * args[4]
         elif op == "F":
             edges += 16 * args[6]
+        elif op == "Q":
+            edges += 7 * (args[6] - 1) + 16
         elif op not in ("A", "C", "T", "E"):
             raise BenchError(f"unknown plan command {line!r}")
     return edges

@@ -23,6 +23,12 @@
 //   F idf xf sf idl xl sl n n conversion frames of 16 cycles (cycle 0 az=1;
 //                           1-5 az=0 and conn=1; strobes in cycles 6..15):
 //                           search idf on the first strobe, idl on the last
+//   Q idf xf sf idl xl sl n search idf on the first strobe of n frames, of
+//                           which the first n-1 end after it (7 cycles: az,
+//                           5 tracking, the strobe, as b9 of a conversion),
+//                           and search idl on the 9 strobes that follow it in
+//                           the last, whole frame (b8..b0, each one clock
+//                           after the one before, as in a conversion)
 //   E                       end: prints "END"
 // Every printed line starts with "SEQ " so that the bench can find it.
 // Ports: one input vector and one output vector (tool notes).
@@ -38,12 +44,17 @@ module compbench_seq (
     wire clk = (din[0] === 1'b1);
     wire cmp = (din[1] === 1'b1);
 
-    logic              az   = 1'b1;
-    logic              en   = 1'b0;
-    logic              conn = 1'b0;
-    logic [6:0]        t    = 7'd64;
-    logic signed [19:0] x   = '0;
+    logic               az, en, conn;
+    logic [6:0]         t;
+    logic signed [19:0] x;
     assign dout = {x, t, conn, en, az};
+    // Start values set 1 ps into the run: a value given in the declaration
+    // makes no change event, and d_cosim then passes 0 for every output
+    // until the first change (seen: az and t at 0 from the operating point on).
+    initial begin
+        #1;
+        az = 1'b1; en = 1'b0; conn = 1'b0; t = 7'd64; x = '0;
+    end
 
     integer fd, r, a, b, c, d, e, f, g;
     integer xlast = 0;        // where the last search ended
@@ -102,6 +113,44 @@ module compbench_seq (
         end
     endtask
 
+    // Frames for the first and the later strobes at less cost than F: the
+    // first strobe of a frame follows 6 cycles without strobes (its trim
+    // nodes rested), so a frame that ends after it gives one decision of
+    // search idf in 7 cycles; the 9 strobes after the first in the last
+    // frame follow one another every clock, as b8..b0 do, and carry
+    // search idl, one step a strobe.
+    task automatic quickframes(input integer idf, input integer xf0, input integer sf0,
+                               input integer idl, input integer xl0, input integer sl0,
+                               input integer n);
+        integer i, k, xf, sf, xl, sl;
+        begin
+            xf = xf0; sf = sf0; xl = xl0; sl = sl0;
+            for (i = 0; i < n; i = i + 1) begin
+                az <= 1'b1; conn <= 1'b0; en <= 1'b0;          // cycle 0
+                @(posedge clk);                                // cycle 1: track
+                az <= 1'b0; conn <= 1'b1; x <= 20'(xf);
+                repeat (5) @(posedge clk);                     // cycle 6: first strobe
+                en <= 1'b1;
+                @(posedge clk);                                // read it
+                dec = cmp;
+                $display("SEQ DEC %0d %0d %0d %0d", idf, i, xf, dec);
+                xf = dec ? xf - sf : xf + sf;
+                sf = sf / 2;
+                if (i < n - 1) en <= 1'b0;                     // short frame: next cycle 0
+            end
+            x <= 20'(xl);                                      // cycle 7 of the last frame
+            for (k = 0; k < 9; k = k + 1) begin                // strobes of cycles 7..15
+                @(posedge clk);
+                dec = cmp;
+                $display("SEQ DEC %0d %0d %0d %0d", idl, k, xl, dec);
+                xl = dec ? xl - sl : xl + sl;
+                sl = sl / 2;
+                x <= 20'(xl);
+            end
+            az <= 1'b1; conn <= 1'b0; en <= 1'b0;
+        end
+    endtask
+
     // Power-up calibration, as rtl/lagaz_sar.sv runs it.
     task automatic calibrate(input integer wait_cycles);
         integer j;
@@ -154,6 +203,8 @@ module compbench_seq (
                 r = $fscanf(fd, "%d %d %d %d %d", a, b, c, d, e); search(a, xlast + b, c, d, e);
             end else if (cmd == "F") begin
                 r = $fscanf(fd, "%d %d %d %d %d %d %d", a, b, c, d, e, f, g); frames(a, b, c, d, e, f, g);
+            end else if (cmd == "Q") begin
+                r = $fscanf(fd, "%d %d %d %d %d %d %d", a, b, c, d, e, f, g); quickframes(a, b, c, d, e, f, g);
             end else if (cmd == "E") begin
                 $display("SEQ END %0t", $time);
                 done = 1;

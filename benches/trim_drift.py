@@ -6,9 +6,10 @@ with the code held.
 Two ngspice processes on the same deck and seed (the bench sequencer runs
 once a process): the first at 27 C runs the calibration as trim_search does
 (8 cycles with az=1 and code 64 from the operating point, then the 7 trials
-of lagaz_sar); the second, at 125 C, holds that code and runs six conversion
-frames with binary searches on the input at the first and the last strobe,
-+-4 mV, 128 uV resolution. Both print the drawn threshold shifts of the main
+of lagaz_sar); the second, at 125 C, holds that code and runs the conversion
+frames of trim_search (a binary search on the first strobe of seven frames,
++-8 mV, 128 uV resolution, and one on the nine later strobes of the last
+frame, +-8 mV, 32 uV resolution). Both print the drawn threshold shifts of the main
 and nulling devices, which must agree (the same mismatch sample).
 Vos = -(v(inp) - v(inn) at the flip). Printed: residual_hot_mv (the larger
 magnitude), residual_hot_first_mv, residual_hot_last_mv (signed), code.
@@ -36,7 +37,7 @@ def main():
     if len(codes) != 1:
         raise cb.BenchError(f"expected one calibration code, got {codes}")
     code = codes[0]
-    plan = [f"T {code}", "W 4", f"F {FIRST} 0 2048 {LAST} 0 2048 6"]
+    plan = [f"T {code}", "W 4", f"Q {FIRST} 0 4096 {LAST} 0 4096 7"]
     hot_env = dict(env, temp=str(T_HOT))
     text_hot, decisions, _ = cb.run_plan(hot_env, run_dir, "trim_drift_hot", plan,
                                          control_pre=f"option temp={T_HOT}\n{cb.SEARCH_TRTOL}",

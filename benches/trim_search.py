@@ -12,13 +12,18 @@ trim_range's power-up run at each corner: vcm_settle_ns, trim_settle_ns):
      trials of 8 cycles MSB first (trial bit set, az=1 for 7 cycles, az=0
      from the rising edge before the strobe, one strobe in the low half of
      the 8th cycle, the bit kept when cmp=1); the top plates float on vcm;
-  3. five conversion frames of 16 clocks with the code held (cycle 0 az=1;
-     cycles 1-5 the input through 1 kohm; strobes every clock in cycles
-     6-15, as b9..b0): a binary search on the input on the first strobe of
-     each frame and another on the last, +-2 mV, 128 uV resolution.
+  3. conversion frames with the code held (cycle 0 az=1; cycles 1-5 the
+     input through 1 kohm; the first strobe in cycle 6, as b9): a binary
+     search on the input on the first strobe of seven frames, +-8 mV, 128 uV
+     resolution (the first six frames end after their first strobe: it
+     follows six cycles without strobes whatever came before); in the
+     seventh, whole frame the nine strobes of cycles 7-15 (b8..b0, one a
+     clock, the trim nodes kicked by each) carry a second binary search, one
+     step a strobe, +-8 mV, 32 uV resolution (design review R2: the worse
+     of the first and the later strobes).
 Vos = -(v(inp) - v(inn) at the flip); Vos > 0 says 1 at zero input.
 Printed: residual_mv (the larger magnitude of the two), residual_first_mv,
-residual_last_mv (signed), residual_res_mv (half the final bracket),
+residual_last_mv (signed; the later strobes), residual_res_mv (half the final bracket),
 raw_offset_mv (signed), code.
 
 Test hook (not used by signoff): LAGAZ_TRIM_VOS_MV=x adds x mV in series
@@ -40,7 +45,7 @@ PLAN = [
     "W 2", "A 0", "C 1",
     f"S {RAW} 0 32768 9 1",
     "K 8",
-    f"F {FIRST} 0 1024 {LAST} 0 1024 5",
+    f"Q {FIRST} 0 4096 {LAST} 0 4096 7",
 ]
 
 

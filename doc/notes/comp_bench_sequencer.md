@@ -27,6 +27,13 @@ failed on the way; each fix is in benches/compbench.py or the sequencer.
    the comparator gets through a dac_bridge with 0.2 ns edges and a kit
    buffer.
 
+5. A start value given in a declaration (`logic az = 1'b1;`) makes no
+   change event, and d_cosim passed 0 on every output until its first
+   change: after the first ns (when the XSPICE gates of 3. let go) az and
+   the code read 0, so the raw-offset search of trim_search ran at code 0
+   and calibration's first 8 cycles at code 0 with az=0. Fix: the start
+   values are set 1 ps into the run by an initial block.
+
 Limits seen and worked around: a second `tran` in the same ngspice process
 does not rerun the Verilog ("This VVP simulation has already run and can not
 be reused"), and `reset` after a d_cosim transient hangs. trim_drift

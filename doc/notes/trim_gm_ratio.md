@@ -40,10 +40,19 @@ the tanh bound and 128 delta r = 44.3 mV linear; the step is 0.693 mV. The
 pair is in moderate inversion, whose characteristic is straighter than tanh,
 so the search finds more than the bound.
 
-| corner | gmid_main | gm_ratio r | delta_mv | expected step 2 delta r | tanh bound | range_mv (search) | steps 63-64, 64-65 | run |
-|---|---|---|---|---|---|---|---|---|
-| tt | 11.71 | 0.694 | 0.5045 | 0.700 | 42.6 | 43.2 | 0.672, 0.688 | trim_range tt |
-| ss_cold | 16.66 | 0.692 | 0.5008 | 0.693 | 40.6 | 43.2 | 0.640, 0.816 | trim_range ss_cold |
+| corner | gmid_main | gm_ratio r | delta_mv | 2 delta r | tanh bound | linear 128 delta r | range_mv (search) | steps 63-64, 64-65 | noise_mv | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 16.66 | 0.692 | 0.5008 | 0.693 | 40.6 | 44.3 | 43.2 | 0.640, 0.816 | 0.198 | trim_range --corner ss_cold |
+| tt | 11.71 | 0.694 | 0.5045 | 0.700 | 42.9 | 44.8 | 43.2 | 0.672, 0.688 | 0.247 | trim_range --corner tt |
+| ss_hot | 10.93 | 0.718 | 0.4716 | 0.677 | 41.9 | 43.3 | 41.1 | 0.672, 0.688 | 0.300 | trim_range --corner ss_hot |
+| ff_hot | 8.67 | 0.719 | 0.4999 | 0.719 | 44.9 | 46.0 | 44.2 | 0.672, 0.688 | 0.325 | trim_range --corner ff_hot |
+
+r is 5.6/8 = 0.70 by geometry; the measured ratio rises to 0.72 at 125 C
+(the two device types differ in finger count, 3 against 4). delta falls to
+0.47 mV at ss_hot: the window segments are 35 % contact resistance
+(tc1rc = -950 ppm/K) while the coarse units are mostly body (+170 ppm/K).
+Every corner meets range >= 35 mV and step <= 1 mV; the step target of
+0.5-0.75 mV is met except the 64-65 step at ss_cold (0.816 mV).
 
 (The search brackets are 1 mV wide at codes 0 and 127 and 32 to 64 uV at
 63, 64, 65. At ss_cold the two centre steps differ by 0.18 mV against a
@@ -56,7 +65,10 @@ comparator, not the string: open.)
 
 The nulling pair adds its own noise (about sqrt(1 + r) on the pair's part)
 and brings the trim nodes' kT/C: r sqrt(2 kT / C_trim) = 0.13 mV at 125 C
-with 300 fF a side. The .noise estimate (trim_range noise_mv: density
-weighted by |sinc(pi f tint)|^2 of the integration, 1 kHz to 100 GHz,
-main and nulling pairs, trees and string included): 0.247 mV at tt, 0.198 mV
-at ss_cold, target 0.3 mV.
+with 300 fF a side. The .noise estimate (trim_range noise_mv, table above:
+density weighted by |sinc(pi f tint)|^2 of the integration, 1 kHz to
+100 GHz, main and nulling pairs, trees and string included) meets the
+0.3 mV target at ss_cold, tt and ss_hot (0.300) and misses it at ff_hot
+(0.325 mV): there gm/Id is lowest (8.7) and the integration shortest
+(tint 0.44 ns). The integration capacitance (9 um MIM a side) is the knob;
+it costs power (2 C VDD a strobe).

@@ -1,0 +1,29 @@
+# Offset depends on the strobe cadence once mismatch is drawn (open)
+
+Seen:
+- Nominal schematic, code 64, tt: the residual at the first strobe and at
+  the last strobe of a 16-clock frame agree (-0.320 mV both, 128 uV
+  brackets; scratch run of the trim_search frames on the full cell).
+- trim_search at tt, mismatch samples 1 and 2 (signoff sim ... --samples 3):
+  first -0.704 / last -0.064 mV, and first -0.064 / last +0.704 mV. In
+  sample 1's frame 2 the same input (+0.512 mV) gave 0 at the first strobe
+  and 1 at the last.
+- The tree-less scratch cell with a mismatch draw (seed 1): isolated strobes
+  (one in 4 clocks) -1.62 and -1.65 mV, first strobe of frames -1.58 mV,
+  last strobe -1.71 mV, every clock -1.76 mV: about 0.15 mV between isolated
+  and back-to-back strobes without any trim.
+- Waveforms of sample 1 at code 61: trim_p - trim_n moves by 0.15 mV
+  between rested and back-to-back strobes (the kick of case (a); 84 uV on
+  the nominal cell at code 70), i.e. about 0.1 mV input-referred.
+- The same sample, code 61, started from its operating point instead of
+  after the calibration sequence: isolated strobes gave +0.42 mV and the last
+  strobe of frames > +0.32 mV, where trim_search (after calibration) had
+  -0.70 and -0.06 mV.
+
+So the trim nodes' kick explains about 0.1 mV and the core about 0.15 mV
+of the cadence dependence; up to about 1 mV between runs of the same sample
+with different histories is not explained yet. Next runs to make: isolated
+strobes with and without the cycle-0 az pulse of a frame, and the history
+before the frames (calibration against a start from the operating point).
+trim_search reports the worse of first and last strobe, so the figure
+includes the effect.

@@ -35,14 +35,6 @@ C_TOP = 38.0              # cap_cmim side (um): 1.5 fF/um2 * 38^2 + 40 aF/um * 1
 X_BITS = 20               # sequencer's input word, two's complement, 1 uV a step
 
 
-# The searches of trim_search and trim_drift (50 runs in CI) run at a
-# truncation tolerance of 7 (`set xtrtol=7`) in place of the 1 that XSPICE
-# imposes once d_cosim is in the circuit: about half the time points, at the
-# cost of 0.3 to 0.6 mV of offset accuracy (doc/notes/comp_timestep_offset.md).
-# trim_range and comp_tdec keep trtol 1.
-SEARCH_TRTOL = "set xtrtol=7"
-
-
 class BenchError(RuntimeError):
     """A simulation or a measure that a figure rests on failed."""
 
@@ -269,8 +261,6 @@ def plan_edges(lines):
             edges += args[0] + 56
         elif op in ("S", "R"):
             edges += args[3] * args[4]
-        elif op == "F":
-            edges += 16 * args[6]
         elif op == "Q":
             edges += 7 * (args[6] - 1) + 16
         elif op not in ("A", "C", "T", "E"):

@@ -20,10 +20,9 @@
 //                           (down when cmp=1); prints "DEC id k x cmp"
 //   R id dx s0 n p          the same, starting from the last search's end
 //                           point plus dx
-//   F idf xf sf idl xl sl n n conversion frames of 16 cycles (cycle 0 az=1;
-//                           1-5 az=0 and conn=1; strobes in cycles 6..15):
-//                           search idf on the first strobe, idl on the last
-//   Q idf xf sf idl xl sl n search idf on the first strobe of n frames, of
+//   Q idf xf sf idl xl sl n conversion frames (cycle 0 az=1; 1-5 az=0 and
+//                           conn=1; the first strobe in cycle 6): search
+//                           idf on the first strobe of n frames, of
 //                           which the first n-1 end after it (7 cycles: az,
 //                           5 tracking, the strobe, as b9 of a conversion),
 //                           and search idl on the 9 strobes that follow it in
@@ -84,36 +83,7 @@ module compbench_seq (
         end
     endtask
 
-    // n conversion frames; each frame starts at the rising edge of its cycle 0.
-    task automatic frames(input integer idf, input integer xf0, input integer sf0,
-                          input integer idl, input integer xl0, input integer sl0,
-                          input integer n);
-        integer i, xf, sf, xl, sl;
-        begin
-            xf = xf0; sf = sf0; xl = xl0; sl = sl0;
-            for (i = 0; i < n; i = i + 1) begin
-                az <= 1'b1; conn <= 1'b0; en <= 1'b0;          // cycle 0
-                @(posedge clk);                                // cycle 1: track
-                az <= 1'b0; conn <= 1'b1; x <= 20'(xf);
-                repeat (5) @(posedge clk);                     // cycle 6: first strobe
-                en <= 1'b1;
-                @(posedge clk);                                // cycle 7: read it
-                dec = cmp;
-                $display("SEQ DEC %0d %0d %0d %0d", idf, i, xf, dec);
-                xf = dec ? xf - sf : xf + sf;
-                sf = sf / 2;
-                x <= 20'(xl);
-                repeat (9) @(posedge clk);                     // cycles 8..15, then next cycle 0
-                dec = cmp;                                     // the strobe of cycle 15
-                $display("SEQ DEC %0d %0d %0d %0d", idl, i, xl, dec);
-                xl = dec ? xl - sl : xl + sl;
-                sl = sl / 2;
-            end
-            az <= 1'b1; conn <= 1'b0; en <= 1'b0;
-        end
-    endtask
-
-    // Frames for the first and the later strobes at less cost than F: the
+    // Conversion frames, each from the rising edge of its cycle 0. The
     // first strobe of a frame follows 6 cycles without strobes (its trim
     // nodes rested), so a frame that ends after it gives one decision of
     // search idf in 7 cycles; the 9 strobes after the first in the last
@@ -201,8 +171,6 @@ module compbench_seq (
                 r = $fscanf(fd, "%d %d %d %d %d", a, b, c, d, e); search(a, b, c, d, e);
             end else if (cmd == "R") begin
                 r = $fscanf(fd, "%d %d %d %d %d", a, b, c, d, e); search(a, xlast + b, c, d, e);
-            end else if (cmd == "F") begin
-                r = $fscanf(fd, "%d %d %d %d %d %d %d", a, b, c, d, e, f, g); frames(a, b, c, d, e, f, g);
             end else if (cmd == "Q") begin
                 r = $fscanf(fd, "%d %d %d %d %d %d %d", a, b, c, d, e, f, g); quickframes(a, b, c, d, e, f, g);
             end else if (cmd == "E") begin

@@ -32,7 +32,7 @@ def main():
     run_dir = env["dir"]
     cold_env = dict(env, temp=str(T_CAL))
     text, _, codes = cb.run_plan(cold_env, run_dir, "trim_drift_cal", ["W 2", "K 8"],
-                                 control_pre=f"option temp={T_CAL}\n{cb.SEARCH_TRTOL}",
+                                 control_pre=f"option temp={T_CAL}",
                                  control_extra=cb.MISMATCH_PRINT)
     if len(codes) != 1:
         raise cb.BenchError(f"expected one calibration code, got {codes}")
@@ -40,7 +40,7 @@ def main():
     plan = [f"T {code}", "W 4", f"Q {FIRST} 0 4096 {LAST} 0 4096 7"]
     hot_env = dict(env, temp=str(T_HOT))
     text_hot, decisions, _ = cb.run_plan(hot_env, run_dir, "trim_drift_hot", plan,
-                                         control_pre=f"option temp={T_HOT}\n{cb.SEARCH_TRTOL}",
+                                         control_pre=f"option temp={T_HOT}",
                                          control_extra=cb.MISMATCH_PRINT)
     for label, out, temp in (("calibration", text, T_CAL), ("hot", text_hot, T_HOT)):
         if f"TEMP = {temp:.6f}" not in out:

@@ -3,8 +3,10 @@
 
 One transient (the bench sequencer, compbench_seq.v, strobing every clock,
 input through 1 kohm onto 2.2 pF a side) finds Vos by binary search on the
-input at codes 64, 65, 63, 127 and 0, two cycles after each code change (the
-first, coarse steps of each search tolerate the trim nodes still settling):
+input at codes 64, 65, 63, 127 and 0, eight cycles (500 ns) after each code
+change, as the controller's trials wait (the trim nodes settle to 0.05 mV in
+about 420 ns at tt, trim_settle_ns; after two cycles the steps at the centre
+read 0.32 and 1.01 mV at tt where both should be near 0.69 mV):
 brackets of 64 uV at code 64, 32 uV at 63 and 65, 1 mV at 0 and 127.
 Vos = -(v(inp) - v(inn) at the flip), so Vos > 0 says 1 at zero input.
 Printed:
@@ -42,11 +44,12 @@ BENCH = "trim_range"
 # code, search command (S: from x0 = 0; R: from where the last search ended)
 PLAN = [
     "A 0", "C 1", "W 2",
-    "S 64 0 65536 12 1",                 # +-131 mV, 64 uV
-    "T 65", "W 2", "R 65 0 1024 7 1",    # +-2 mV about Vos(64), 32 uV
-    "T 63", "W 2", "R 63 0 2048 8 1",    # +-4 mV about Vos(65), 32 uV
-    "T 127", "W 2", "S 127 0 65536 8 1",   # +-131 mV, 1 mV
-    "T 0", "W 2", "S 0 0 65536 8 1",
+    "S 164 0 65536 9 1",                 # +-131 mV, 512 uV: where Vos(64) lies
+    "R 64 0 1024 7 1",                   # +-2 mV about it, 32 uV, as at 65 and 63
+    "T 65", "W 8", "R 65 0 1024 7 1",    # +-2 mV about Vos(64), 32 uV
+    "T 63", "W 8", "R 63 0 2048 8 1",    # +-4 mV about Vos(65), 32 uV
+    "T 127", "W 8", "S 127 0 65536 8 1",   # +-131 mV, 1 mV
+    "T 0", "W 8", "S 0 0 65536 8 1",
 ]
 K_BOLTZMANN = 1.380649e-23
 

@@ -56,8 +56,7 @@ def main():
     extra = os.environ.get("LAGAZ_TRIM_VOS_MV")
     if extra:
         netlist = cb.netlist_with_offset(env["netlist"], float(extra), run_dir)
-    _, decisions, codes = cb.run_plan(env, run_dir, BENCH, PLAN, netlist=netlist,
-                                      control_pre=cb.SEARCH_TRTOL)
+    _, decisions, codes = cb.run_plan(env, run_dir, BENCH, PLAN, netlist=netlist)
     if len(codes) != 1:
         raise cb.BenchError(f"expected one calibration code, got {codes}")
     for ident in (RAW, FIRST, LAST):

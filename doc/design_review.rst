@@ -105,9 +105,11 @@ that CI makes.
      - One driver per weight, w or ng scaled (54 MOS a side); every bench
        timed at tt.
      - The README's table of bench CPU times; ``minutes`` set per bench.
-       Not met: with about 1,400 MOS the whole-ADC run still takes 38
-       minutes of one thread at tt (doc/notes/adc_cpu_time.md); it stands
-       in signoff/pending as ``adc_cpu_time``.
+       Not met: with about 1,400 MOS the whole-ADC run takes 20 to 23
+       minutes of one thread a corner in the whole ``signoff run`` of
+       commit 1bd01cf (8 runs at once; 38 minutes before the bench's VDD
+       lost its 1 nH, doc/notes/adc_vdd_inductor.md). It stands in
+       signoff/pending as ``adc_cpu_time``.
    * - D10
      - A 1.14 um square MIM is under 1.3 um^2 (MIM.f); the count is 1023
        switched units plus dummies.
@@ -131,10 +133,18 @@ that CI makes.
      - Suggested: run ``adc`` at tt with fixed-seed mismatch draws of large
        raw offset of each sign, and hold the fitted line's zero crossing
        within 1.5 mV plus the fit's quantization error.
-     - Still open, and listed in signoff/pending (``review_r1_adc_offset``):
-       one ``adc`` run takes about 40 minutes of one thread
-       (doc/notes/adc_cpu_time.md), so two more were not added to CI in
-       this issue. ``adc`` prints ``trim_code`` and ``zero_mv`` already.
+     - Benches ``adc_vos_pos`` and ``adc_vos_neg``: the ``adc`` bench with an
+       ideal +12 or -12 mV source in series with the gate of the comparator's
+       main device on inp (``benches/adc.py --vos-mv``), standing for a draw
+       of large raw offset of each sign (signoff's mismatch draws cannot be
+       chosen by their offset). Project rows ``r1_zero_pos`` and
+       ``r1_zero_neg`` hold the fitted line's zero crossing within 1.5 mV
+       plus half an LSB (0.88 mV) for the quantization of the eight codes,
+       at tt. ``signoff sim`` runs at tt: trim code 82 and zero crossing
+       0.00 mV for +12 mV, code 46 and -0.65 mV for -12 mV (code 63 with no
+       extra offset). By the case's reasoning a trim bus reversed or stuck
+       in the top would end near code 63 and leave about 12 mV; no such
+       wiring fault has been planted and run.
    * - R2
      - Offset trimmed with rested trim nodes, but conversions strobe every
        clock: kickback through seven series T-gates shifts the trim nodes
@@ -142,9 +152,11 @@ that CI makes.
      - breaks residual_offset in use
      - Trim nodes decoupled (300 fF a side) and the tree sized for the
        conversion rate (doc/notes/comp_vcm_tau.md).
-     - Bench ``trim_search`` measures the offset left at the first and at
-       the last strobe of a 16-clock conversion frame and reports the
-       worse (row residual_offset, 10 samples at each corner).
+     - Bench ``trim_search`` measures the offset left at the first strobe
+       of a conversion frame (after six cycles without strobes, as b9) and
+       at the strobes that follow one a clock (b8..b0, one step of a second
+       search each, in a whole 16-clock frame), and reports the worse (row
+       residual_offset, 10 samples at each corner).
    * - R3
      - The 16-clock wait is too short for the decoupled vcm tap to charge
        at power-up (tau about 0.58 us with 10 pF and both top plates).

@@ -37,11 +37,11 @@ def test_figure_last_value_and_missing():
 
 def test_plan_edges():
     # first edge, W 2, a search of 14 every cycle, calibration of 8 + 56,
-    # five frames of 16, six short frames of 7 and a whole one of 16, then a
-    # search of 3 every 4 cycles
-    plan = ["A 0", "C 1", "W 2", "S 64 0 65536 14 1", "K 8", "F 1 0 1024 2 0 1024 5",
+    # six short frames of 7 and a whole one of 16, then a search of 3 every
+    # 4 cycles
+    plan = ["A 0", "C 1", "W 2", "S 64 0 65536 14 1", "K 8",
             "Q 3 0 4096 4 0 4096 7", "R 65 0 1024 3 4", "T 3"]
-    assert cb.plan_edges(plan) == 1 + 2 + 14 + 64 + 80 + 6 * 7 + 16 + 12
+    assert cb.plan_edges(plan) == 1 + 2 + 14 + 64 + 6 * 7 + 16 + 12
     with pytest.raises(cb.BenchError):
         cb.plan_edges(["Z 1"])
     assert cb.stop_time(["W 2"]) == pytest.approx(cb.T_EDGE0 + 2.5 * cb.PERIOD)

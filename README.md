@@ -55,74 +55,70 @@ locked limits, the pending list), `tests/`, `doc/` (design review, notes).
 Every figure is from the schematics (no block is drawn yet), simulated in
 ngspice with the kit's models; "met" and "open" are signoff's verdicts on
 the specification's locked limits, and every open row is listed with its
-reason in `signoff/pending`. No whole `signoff run` has been run to its
-end for this commit (it needs about an hour and a half of 8 cores); the
-figures come from the runs named under the table, of the same benches and
-cells.
+reason in `signoff/pending`. Runs:
+- W: the whole `signoff run signoff/lagaz.toml -j 8` of commit 1bd01cf on
+  this machine (65 minutes); its verdict was FAIL on trim_step alone among
+  the rows not listed as open. After it the comparator benches changed
+  (below), so their rows cite the runs of the changed benches:
+- S: `signoff sim signoff/lagaz.toml trim_search --corner tt --samples 2`
+  with the searches at truncation tolerance 1 (run W had 7, and one ff_hot
+  sample stopped with "timestep too small": doc/notes/trim_search_trtol.md);
+- T: `signoff sim signoff/lagaz.toml trim_range --corner tt,ss_hot` with
+  the code-64 search made like its neighbours' (doc/notes/trim_step_centre.md),
+  and the ss_cold and ff_hot figures of the same bench with eight-cycle
+  waits but the old code-64 search.
+- G: `make test` on a clean clone.
+The CI run of the last commit runs all of them again.
 
 | row | figure | limit | corner | value | verdict | run |
 |---|---|---|---|---|---|---|
-| dc_fit_typ | adc.fit_err_lsb | <= 2 LSB | tt | 0.006 | met | A |
-| dc_fit | adc.fit_err_lsb | <= 2 LSB | tt, ss_cold, ss_hot, ff_hot | 0.006, not measured, 0.46, 1.29 | met where run | A, B |
-| gain_error (stretch) | adc.gain_err_pct | reported | tt, ss_hot, ff_hot | 1.64, 1.53, 1.56 % | printed | A |
-| power | adc.power_uw | <= 250 uW | tt | 16.0 | met | A |
-| residual_offset | trim_search.residual_mv | <= 1.5 mV, 10 samples a corner | tt | 0.70 to 1.86 (4 samples), one sample stopped | open | C |
-| trim_range | trim_range.range_mv | >= 25 mV | tt, ss_cold, ss_hot, ff_hot | 43.2, 43.2, 41.1, not measured | met where run | D, E |
-| trim_step | trim_range.step_max_mv | <= 1 mV | tt, ss_cold, ss_hot, ff_hot | 0.69, 0.82, 0.70, not measured | met where run | D, E |
-| decision_time | comp_tdec.tdec_ns | <= 20 ns | ss_cold, ss_hot | 0.97, 0.96 | met | F |
+| dc_fit_typ | adc.fit_err_lsb | <= 2 LSB | tt | 0.006 | met | W |
+| dc_fit | adc.fit_err_lsb | <= 2 LSB | tt, ss_cold, ss_hot, ff_hot | 0.006, 0.461, 0.461, 0.006 | met | W |
+| gain_error (stretch) | adc.gain_err_pct | reported | all four | 1.53 to 1.64 % | printed | W |
+| power | adc.power_uw | <= 250 uW | tt | 16.9 | met | W |
+| residual_offset | trim_search.residual_mv | <= 1.5 mV, 10 samples a corner | all four | 0.06 to 0.75 (39 of 40 samples at tolerance 7, run W); tt samples 1 and 2 at tolerance 1: 0.336, 0.592 | met where run | W, S |
+| trim_range | trim_range.range_mv | >= 25 mV | all four | 41.1 to 43.2 | met | T |
+| trim_step | trim_range.step_max_mv | <= 1 mV | all four | 0.688 (tt), 0.688 (ss_cold), 0.672 (ss_hot), 0.688 (ff_hot) | met | T |
+| decision_time | comp_tdec.tdec_ns | <= 20 ns | ss_cold, ss_hot | 1.84, 1.75 (latch at L 0.3 um: doc/notes/comp_offset_drift.md) | met | W |
 | sndr | model.sndr_db | >= 57 dB | all | not built | open | |
 | model_agreement | adc.model_diff_lsb | <= 1 LSB | all | not built | open | |
 | dnl (stretch) | model.dnl_lsb | <= 0.5 LSB | all | not built | printed | |
-| residual_hot (stretch) | trim_drift.residual_hot_mv | <= 3 mV | tt | not run here | printed | |
+| residual_hot (stretch) | trim_drift.residual_hot_mv | <= 3 mV | tt | 0.19 to 1.73 (9 of 10 samples at tolerance 7; sample 8 stopped) | printed | W |
 | logic_bench, logic_reset | logic.* | 0 | tt | not built (tests/sar_tb.sv: 64 passed, 0 failed) | open | G |
 | flow_setup, flow_hold, flow_drc | flow.* | >= 0 ns, 0 | tt | not built | open | |
-| cdac_dn8_sign, cdac_up8_sign (project) | cdac_step.dn8_step_mv, up8_step_mv | <= -150, >= 150 mV | all four | -222.0, +222.0 | met | H |
-| cdac_settle (project) | cdac_step.settle_lsb | <= 0.25 LSB | all four | 0.0011 to 0.0056 | met | H |
-| boot_oxide (project) | boot_stress.vmax_v | <= 1.65 V | all four | 1.40 to 1.49 | met | H |
+| r1_zero_pos, r1_zero_neg (project) | adc_vos_pos/neg.zero_abs_mv | <= 2.38 mV | tt | 0.00 (code 82), 0.65 (code 46) | met | W |
+| cdac_dn8_sign, cdac_up8_sign (project) | cdac_step.dn8_step_mv, up8_step_mv | <= -150, >= 150 mV | all four | about -222, +222 | met | W |
+| cdac_settle (project) | cdac_step.settle_lsb | <= 0.25 LSB | all four | under 0.01 | met | W |
+| boot_oxide (project) | boot_stress.vmax_v | <= 1.65 V | all four | 1.40 to 1.49 | met | W |
 
-Runs (all `signoff sim` of `signoff/lagaz.toml` on this machine, one thread
-a run):
-- A: `adc -j 4` at commit 9baf91b (the bench and cells as committed now,
-  but for comments and `minutes`): tt, ss_hot, ff_hot.
-- B: `adc --corner ss_cold` at commit 5472e3e: still running after 61
-  minutes of one thread when this table was written (the bench's `minutes`
-  is 110).
-- C: the first samples of `trim_search` at tt in a `.ci/run` of commit
-  6b40faf, stopped after its whole-ADC run failed (doc/notes/trim_search_trtol.md).
-- D: `trim_range` at tt and at ss_cold (the comparator's design runs, cell
-  and bench as committed).
-- E: `trim_range --corner ss_hot,ff_hot` at commit 6b40faf; at ff_hot the
-  bench had not finished after its 30 minutes, which are now 60.
-- F: `comp_tdec --corner ss_cold,ss_hot` at commit 5472e3e.
-- G: `make test` on a clean clone.
-- H: `cdac_step` and `boot_stress` at each corner (the blocks' design runs,
-  cells and benches as committed).
-
-The whole ADC at tt (run A): VDD and VREF ramp from 0 V, the calibration
+The whole ADC at tt (run W): VDD and VREF ramp from 0 V, the calibration
 ends on trim code 63, and the eight inputs -800.7, -572.2, -343.7, -115.1,
 +115.1, +343.7, +572.2 and +800.7 mV read 49, 181, 313, 445, 578, 710, 842
 and 974; the fitted line gives a full scale of +-0.886 V (gain error
-+1.64 %) and its 511/512 transition at 0.0 mV; VDD and VREF draw 16.0 uW.
-The controller's own power (design review D11) is not in that figure and
-is not estimated yet (the flow's issue).
++1.64 %) and its 511/512 transition at 0.0 mV; VDD and VREF draw 16.9 uW.
+With +12 and -12 mV of raw comparator offset added (second review case R1)
+the calibration ends on codes 82 and 46 and the transition stays within
+0.65 mV. The controller's own power (design review D11) is not in that
+figure and is not estimated yet (the flow's issue).
 
 ## CPU time of the benches
 
-One thread of this machine, at tt unless said; `minutes` in
-`signoff/lagaz.toml` is set from these.
+Wall time of one-thread runs on this machine with other runs beside them
+(so an upper figure); `minutes` in `signoff/lagaz.toml` is set from these.
 
-| bench | CPU time | source of the figure |
+| bench | time | run |
 |---|---|---|
-| adc (whole ADC, 15.4 us) | 38 min with truncation tolerance 1 (d_cosim's), about half of that with 7 as CI runs it; ss_cold is slower | a hand run of the bench's deck at tt (doc/notes/adc_cpu_time.md); CI_ADC_TIMES |
-| trim_search (one sample) | 16.5 min at truncation tolerance 1, about 8 at 7 as CI runs it | doc/notes/comp_cpu_time.md; CI_SEARCH_TIMES |
-| trim_range | 9.5 min (tt), 8.4 min (ss_cold) | doc/notes/comp_cpu_time.md |
-| comp_tdec | 45 to 50 s | doc/notes/comp_cpu_time.md |
-| cdac_step | 50 s (52 to 55 s at the other corners) | `signoff sim signoff/lagaz.toml cdac_step`, each corner |
-| boot_stress | 30 s | `signoff sim signoff/lagaz.toml boot_stress`, each corner |
+| adc (whole ADC, 15.4 us) | 20 to 23 min a corner | W |
+| adc_vos_pos, adc_vos_neg | 22 min each | `signoff sim` of each at tt |
+| trim_search (one sample) | 4.7 min at tolerance 7 (run W's setting), 7.5 min at 1 | S |
+| trim_drift (one sample, two ngspice runs) | about 8 min at tolerance 7 | W |
+| trim_range | 8.5 to 9.5 min | T |
+| comp_tdec | under a minute | W |
+| cdac_step, boot_stress | under a minute each | W |
 
-The whole-ADC run is far over the ten minutes a corner of design review D9,
+The whole-ADC run is over the ten minutes a corner of design review D9,
 and the comparator benches over their one to three: both stand open in
-`signoff/pending` (doc/notes/adc_cpu_time.md, doc/notes/comp_cpu_time.md).
+`signoff/pending` (doc/notes/adc_vdd_inductor.md, doc/notes/comp_cpu_time.md).
 
 ## On a fresh machine
 

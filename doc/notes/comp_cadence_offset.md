@@ -27,3 +27,9 @@ strobes with and without the cycle-0 az pulse of a frame, and the history
 before the frames (calibration against a start from the operating point).
 trim_search reports the worse of first and last strobe, so the figure
 includes the effect.
+
+Later: these runs were made while the bench's sequencer passed 0 on az and
+the code until their first change (doc/notes/comp_bench_sequencer.md, item
+5), so the raw-offset search and the first cycles of the calibration ran at
+code 0. With that fixed, samples 1 and 2 at tt read first/later strobes of
+0.320/0.336 and 0.704/0.656 mV (trim_search with the frames of command Q).

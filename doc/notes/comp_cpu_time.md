@@ -29,3 +29,29 @@ and 1.08 V the PMOS carries the current anyway: a T-gate of 0.5/1 um is
 75 kohm at ss_cold, 1/1 um 74 kohm), which halves the tree devices; the
 scratch cell with them ran 30 s a us of strobing against 54 s (KLU), i.e.
 about 45 % less per bench.
+
+## Later: what the benches do now
+
+Seen (this machine, `signoff sim signoff/lagaz.toml trim_search --corner tt
+--samples 2 -j 2`, the same two mismatch samples, with other runs loading
+the machine): with the conversion frames of the old bench (five frames of
+16 clocks) a sample took 526 s of CPU; with seven frames of which six end
+after their first strobe (benches/compbench_seq.v, command Q: the nine
+later strobes of the last frame carry the second search) it took about the
+same under heavier load; with the comparator's clock also held high while
+en = 0 it took 280 s. The decisions, codes (57, 62) and figures (residual
+0.336 and 0.704 mV, raw offset -4.48 and -0.64 mV) were the same in all
+three. A hand run of sample 1's deck at truncation tolerance 1 (XSPICE's)
+instead of 7 took 758 s against 505 s (28,972 time points against 16,655)
+and gave the same decisions, codes and figures.
+
+Cause of the idle cost: in a cycle without a strobe the two clock edges,
+through the bench's kit buffer into the strobe gate, took 45 of the 58
+time points of the cycle; about half of a sample's cycles have no strobe
+(the trials' az cycles, the frames' tracking cycles).
+
+Fix: the bench holds the comparator's clock high while en = 0 (strobe =
+NOR(clk, NOT en) stays low as it would with the clock running) and uses
+the shorter frames. The whole-ADC bench keeps the controller's real clock.
+The one-to-three-minute budget is still not met (about 4.7 minutes of a
+loaded thread a sample): comp_bench_cpu_time stays in signoff/pending.

@@ -19,3 +19,8 @@ Fix: every comparator bench runs with trtol=1 and reltol=1e-4 (converged:
 3e-5 gives the same decisions). The command benches get trtol=1 from the
 XSPICE sequencer; the plain deck comp_tdec sets `.options trtol=1`. Do not
 override XSPICE's trtol with `xtrtol`, and do not loosen reltol to save time.
+
+Later: one commit set `xtrtol=7` on the searches of trim_search and
+trim_drift for CI time; it stopped runs with "timestep too small"
+(doc/notes/trim_search_trtol.md) and is gone again: every comparator bench
+runs at trtol=1.

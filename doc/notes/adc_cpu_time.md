@@ -24,3 +24,6 @@ run needs, the README records the measured CPU time, and the budget of D9
 stays open in signoff/pending. Ways to try next: find what in d_cosim cuts
 the time step at every clock edge (its `delay`, the bridges' ramps and
 delays changed nothing in a first try), and fewer time points per edge.
+
+Later: the bench's 1 nH on VDD was most of the time points; without it the
+run takes 20 to 23 minutes a corner (doc/notes/adc_vdd_inductor.md).

@@ -68,7 +68,9 @@ reason in `signoff/pending`. Runs:
   and the ss_cold and ff_hot figures of the same bench with eight-cycle
   waits but the old code-64 search.
 - G: `make test` on a clean clone.
-The CI run of the last commit runs all of them again.
+- C: `.ci/run` on a clean clone of commit ee2d4ac with an empty HOME (85
+  minutes on 8 cores; `signoff run` ended SIGNOFF OPEN, every failure on
+  `signoff/pending`): the rows residual_offset and trim_step below are its.
 
 | row | figure | limit | corner | value | verdict | run |
 |---|---|---|---|---|---|---|
@@ -76,9 +78,9 @@ The CI run of the last commit runs all of them again.
 | dc_fit | adc.fit_err_lsb | <= 2 LSB | tt, ss_cold, ss_hot, ff_hot | 0.006, 0.461, 0.461, 0.006 | met | W |
 | gain_error (stretch) | adc.gain_err_pct | reported | all four | 1.53 to 1.64 % | printed | W |
 | power | adc.power_uw | <= 250 uW | tt | 16.9 | met | W |
-| residual_offset | trim_search.residual_mv | <= 1.5 mV, 10 samples a corner | all four | 0.06 to 0.75 (39 of 40 samples at tolerance 7, run W); tt samples 1 and 2 at tolerance 1: 0.336, 0.592 | met where run | W, S |
+| residual_offset | trim_search.residual_mv | <= 1.5 mV, 10 samples a corner | all four | 0.064 to 0.816 (40 samples, truncation tolerance 1) | met | C |
 | trim_range | trim_range.range_mv | >= 25 mV | all four | 41.1 to 43.2 | met | T |
-| trim_step | trim_range.step_max_mv | <= 1 mV | all four | 0.688 (tt), 0.688 (ss_cold), 0.672 (ss_hot), 0.688 (ff_hot) | met | T |
+| trim_step | trim_range.step_max_mv | <= 1 mV | all four | 0.688 (tt), 0.688 (ss_cold), 0.672 (ss_hot), 0.688 (ff_hot) | met | C |
 | decision_time | comp_tdec.tdec_ns | <= 20 ns | ss_cold, ss_hot | 1.84, 1.75 (latch at L 0.3 um: doc/notes/comp_offset_drift.md) | met | W |
 | sndr | model.sndr_db | >= 57 dB | all | not built | open | |
 | model_agreement | adc.model_diff_lsb | <= 1 LSB | all | not built | open | |

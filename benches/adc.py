@@ -22,7 +22,6 @@ so the fitted line's zero crossing (zero_abs_mv) stays small.
 """
 
 import argparse
-
 import os
 import re
 import subprocess

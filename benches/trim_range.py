@@ -4,10 +4,12 @@
 One transient (the bench sequencer, compbench_seq.v, strobing every clock,
 input through 1 kohm onto 2.2 pF a side) finds Vos by binary search on the
 input at codes 64, 65, 63, 127 and 0, eight cycles (500 ns) after each code
-change, as the controller's trials wait (the trim nodes settle to 0.05 mV in
-about 420 ns at tt, trim_settle_ns; after two cycles the steps at the centre
-read 0.32 and 1.01 mV at tt where both should be near 0.69 mV):
-brackets of 64 uV at code 64, 32 uV at 63 and 65, 1 mV at 0 and 127.
+change, as the controller's trials wait. Vos(64), Vos(65) and Vos(63) each
+come from a fine search that starts where the search before ended (a coarse
+search first finds where Vos(64) lies): measured from a coarse search's end
+instead, Vos(64) read about 0.35 mV off its neighbours, steps of 0.32 and
+1.01 mV at tt (doc/notes/trim_step_centre.md). Brackets of 32 uV at codes
+63, 64 and 65, 1 mV at 0 and 127.
 Vos = -(v(inp) - v(inn) at the flip), so Vos > 0 says 1 at zero input.
 Printed:
   vos0_mv, vos63_mv, vos64_mv, vos65_mv, vos127_mv

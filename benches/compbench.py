@@ -62,15 +62,35 @@ def compile_sequencer(run_dir):
 
 def netlist_with_offset(netlist, extra_mv, run_dir):
     """A copy of the cell netlist with an ideal source of extra_mv in series
-    with the gate of the main device on inp (XM1): a deliberate extra input
-    offset of known sign. Used by trim_search's test hook and by the adc
-    bench's --vos-mv (benches adc_vos_pos and adc_vos_neg)."""
-    text = Path(netlist).read_text()
-    pattern = re.compile(r"^(XM1 fn )inp( )", re.M)
-    if len(pattern.findall(text)) != 1:
-        raise BenchError("test hook: no single 'XM1 fn inp' line in the netlist")
-    text = pattern.sub(r"\1inp_os\2", text)
+    with the gate of the main device on inp: a deliberate extra input offset
+    of known sign. Used by trim_search's test hook and by the adc bench's
+    --vos-mv (benches adc_vos_pos and adc_vos_neg).
+
+    The main device is found by its nets, not its name, so that an extracted
+    netlist (devices renamed, fingers split) works as the schematic does:
+    every MOS line of the lagaz_comp subcircuit with its gate on inp and its
+    drain or source on fn (the first stage's output on the inp side)."""
+    lines = Path(netlist).read_text().splitlines()
+    inside, hits = False, 0
+    for i, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "lagaz_comp"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xXmM" and len(words) > 5 and words[2] == "inp" \
+                and "fn" in (words[1], words[3]) and "mos" in line.lower():
+            words[2] = "inp_os"
+            lines[i] = " ".join(words)
+            hits += 1
+    if hits == 0:
+        raise BenchError("offset hook: no MOS of lagaz_comp with gate inp and drain or source fn")
+    text = "\n".join(lines) + "\n"
     text = text.replace(".ends lagaz_comp", f"Vos_extra inp_os inp DC {extra_mv * 1e-3:.6g}\n.ends lagaz_comp", 1)
+    if "Vos_extra" not in text:
+        raise BenchError("offset hook: no '.ends lagaz_comp' line")
     out = Path(run_dir) / "cells_offset.spice"
     out.write_text(text)
     return out
@@ -383,6 +403,61 @@ save v(xdut.vcm) v(xdut.trim_p) v(xdut.trim_n) v(inp) v(inn)
 tran 1n {stop:.6e} 0 10n
 set wr_singlescale
 wrdata powerup.txt v(xdut.vcm) v(xdut.trim_p) v(xdut.trim_n) v(inp) v(inn)
+echo "BENCH_DONE"
+.endc
+.end
+"""
+
+
+SETTLE_CODES = [64, 32, 64, 96, 64, 63, 64, 65]
+SETTLE_SEGMENT = 2e-6
+
+
+def settle_deck(env, codes=SETTLE_CODES, segment=SETTLE_SEGMENT, t0=100e-9):
+    """Code steps with the clock held (en=0, no strobe) and az=1, as in the
+    calibration's trial cycles: the code starts at codes[0] (operating point)
+    and takes each later value at t0 + (i-1)*segment, every bit through a kit
+    buffer with 0.2 ns edges at its input. Both inputs on their 2.2 pF top
+    plates, on vcm through the az switches. Writes the code pins t6..t0 and
+    trim_p, trim_n (settle.txt)."""
+    vdd, vref = float(env["vdd"]), float(env["vref"])
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
+    sources = []
+    for k in range(6, -1, -1):
+        points = [(0.0, vdd * ((codes[0] >> k) & 1))]
+        for i in range(1, len(codes)):
+            before, after = vdd * ((codes[i - 1] >> k) & 1), vdd * ((codes[i] >> k) & 1)
+            if before != after:
+                start = t0 + (i - 1) * segment
+                points += [(start, before), (start + 0.2e-9, after)]
+        sources.append(f"Vt{k}_s t{k}_s 0 {pwl(points)}")
+        sources.append(f"Xbt{k} t{k} t{k}_s vdd 0 sg13g2_buf_1")
+    stop = t0 + (len(codes) - 1) * segment
+    pins = " ".join(f"v(t{k})" for k in range(6, -1, -1))
+    return f"""* lagaz_comp trim-node settling after code steps at {env['corner']}
+.include "{env['header']}"
+.include "{env['netlist']}"
+.include "{stdcells}"
+Vsup vdd 0 DC {vdd}
+Vref_s vref_s 0 DC {vref}
+Rref vref_s vref_l 1
+Lref vref_l vref 1n
+Vclk_s clk_s 0 DC {vdd}
+Xbclk clk clk_s vdd 0 sg13g2_buf_1
+Ven_s en_s 0 DC 0
+Xben en en_s vdd 0 sg13g2_buf_1
+Vaz_s az_s 0 DC {vdd}
+Xbaz az az_s vdd 0 sg13g2_buf_1
+{chr(10).join(sources)}
+Xcp inp 0 cap_cmim w={C_TOP}u l={C_TOP}u
+Xcn inn 0 cap_cmim w={C_TOP}u l={C_TOP}u
+.nodeset v(outp)=0 v(outn)={vdd}
+Xdut inp inn clk en az t6 t5 t4 t3 t2 t1 t0 outp outn vref vdd 0 lagaz_comp
+.control
+save {pins} v(xdut.trim_p) v(xdut.trim_n)
+tran 0.5n {stop:.6e} 0 5n
+set wr_singlescale
+wrdata settle.txt {pins} v(xdut.trim_p) v(xdut.trim_n)
 echo "BENCH_DONE"
 .endc
 .end

@@ -44,9 +44,10 @@ def offset_mv(pairs_uv):
 
 def trim_range_figures(vos):
     """From {code: Vos in mV} with codes 0, 64, 127 and at least two
-    neighbouring codes around 64: the signed range min(Vos(0) - Vos(64),
+    neighbouring codes: the signed range min(Vos(0) - Vos(64),
     Vos(64) - Vos(127)) (negative when the trim runs the wrong way) and the
-    largest |Vos(k+1) - Vos(k)| among the neighbouring codes measured."""
+    largest |Vos(k+1) - Vos(k)| among the neighbouring codes measured (at
+    the centre and at both ends where they are given)."""
     for code in (0, 64, 127):
         if code not in vos:
             raise MeasureError(f"no offset at code {code}")
@@ -55,9 +56,9 @@ def trim_range_figures(vos):
         if not math.isfinite(v):
             raise MeasureError(f"offset at code {code} is {v}")
     range_mv = min(values[0] - values[64], values[64] - values[127])
-    steps = [abs(values[k + 1] - values[k]) for k in range(1, 126) if k in values and k + 1 in values]
+    steps = [abs(values[k + 1] - values[k]) for k in range(0, 127) if k in values and k + 1 in values]
     if not steps:
-        raise MeasureError("no two neighbouring codes around the centre")
+        raise MeasureError("no two neighbouring codes")
     return range_mv, max(steps)
 
 
@@ -134,3 +135,66 @@ def time_constant(t, v, final, hi, lo):
     if not slope < 0:
         raise MeasureError("the error does not decay")
     return float(-1.0 / slope)
+
+
+def code_step_settling(t, pins, trim_d, codes, t_changes, vdd, fraction=0.25):
+    """Settling of trim_d = trim_p - trim_n after each code step.
+
+    t: time; pins: the code pins t6..t0 (one column each, MSB first); codes:
+    the code before the first step, then after each; t_changes: when each
+    step was started at the source, one per step. Each step's record runs
+    from its start to the next one's (the last to the end). It is timed from
+    the first crossing of VDD/2 by a pin whose bit changes (the code's change
+    at the comparator's pins) to the time from which trim_d stays within
+    `fraction` of one code's step of its end value (the mean of the last tenth
+    of the record). One code's step is the mean over the codes spanned,
+    (end value at the highest code - at the lowest) / (highest - lowest).
+    Returns [(from, to, seconds)]. Raises MeasureError on a pin that never
+    crosses, an end value of the wrong sign for (2k - 127), or a step that
+    does not settle."""
+    t = np.asarray(t, dtype=float)
+    pins = np.asarray(pins, dtype=float)
+    d = np.asarray(trim_d, dtype=float)
+    if pins.ndim != 2 or pins.shape != (t.size, 7) or d.shape != t.shape:
+        raise MeasureError("pins must be (n, 7) and trim_d (n,) with n time points")
+    if len(t_changes) != len(codes) - 1 or len(codes) < 2:
+        raise MeasureError("one start time per code step")
+    if any(not 0 <= c <= 127 for c in codes):
+        raise MeasureError(f"codes out of 0..127: {codes}")
+    bounds = list(t_changes) + [t[-1] + 1.0]
+    windows, finals = [], {}
+    for i in range(1, len(codes)):
+        w = (t >= bounds[i - 1]) & (t < bounds[i])
+        if np.count_nonzero(w) < 10:
+            raise MeasureError(f"step {codes[i - 1]}->{codes[i]}: too few points")
+        tw, dw = t[w], d[w]
+        tail = tw >= tw[0] + 0.9 * (tw[-1] - tw[0])
+        final = float(np.mean(dw[tail]))
+        if (2 * codes[i] - 127) * final <= 0:
+            raise MeasureError(f"code {codes[i]}: trim_p - trim_n = {final:.4g} V has the wrong sign")
+        finals.setdefault(codes[i], final)
+        windows.append((i, w, final))
+    lo, hi = min(finals), max(finals)
+    if hi == lo:
+        raise MeasureError("one code only: no step size")
+    step = (finals[hi] - finals[lo]) / (hi - lo)
+    if not step > 0:
+        raise MeasureError(f"trim_p - trim_n does not rise with the code (step {step:.4g} V)")
+    out = []
+    for i, w, final in windows:
+        tw, dw = t[w], d[w]
+        changed = [b for b in range(7) if ((codes[i - 1] ^ codes[i]) >> (6 - b)) & 1]
+        if not changed:
+            raise MeasureError(f"step {codes[i - 1]}->{codes[i]} changes no bit")
+        crossings = []
+        for b in changed:
+            p = pins[w, b] - vdd / 2
+            k = np.nonzero(np.sign(p[1:]) != np.sign(p[:-1]))[0]
+            if k.size == 0:
+                raise MeasureError(f"step {codes[i - 1]}->{codes[i]}: pin t{6 - b} never crosses VDD/2")
+            j = k[0]
+            crossings.append(tw[j] + (tw[j + 1] - tw[j]) * p[j] / (p[j] - p[j + 1]))
+        t_pin = min(crossings)
+        settled = settle_time(tw, dw, final, fraction * step, t_from=t_pin)
+        out.append((codes[i - 1], codes[i], settled - t_pin))
+    return out

@@ -1,22 +1,24 @@
 #!/usr/bin/env python3
-"""Bench trim_range (cell lagaz_comp, every corner): trim range and step.
+"""Bench trim_range (cell lagaz_comp, every corner): trim range, step and
+trim-node settling.
 
 One transient (the bench sequencer, compbench_seq.v, strobing every clock,
 input through 1 kohm onto 2.2 pF a side) finds Vos by binary search on the
-input at codes 64, 65, 63, 127 and 0, eight cycles (500 ns) after each code
-change, as the controller's trials wait. Vos(64), Vos(65) and Vos(63) each
-come from a fine search that starts where the search before ended (a coarse
-search first finds where Vos(64) lies): measured from a coarse search's end
-instead, Vos(64) read about 0.35 mV off its neighbours, steps of 0.32 and
-1.01 mV at tt (doc/notes/trim_step_centre.md). Brackets of 32 uV at codes
-63, 64 and 65, 1 mV at 0 and 127.
+input at codes 64, 65, 63, 127, 126, 0 and 1, eight cycles (500 ns) after
+each code change, as the controller's trials wait. Codes 64, 127 and 0 each
+get one search over the whole span (+-32 mV at the centre, +-131 mV at the
+ends) down to a fine bracket, made alike (doc/notes/trim_step_centre.md);
+each neighbour's search starts where the search before ended. Brackets of
+32 uV at codes 63, 64 and 65, 128 uV at 0, 1, 126 and 127: the steps are read
+at the centre and at both ends, where the nulling pair's drive is largest
+(design review T2).
 Vos = -(v(inp) - v(inn) at the flip), so Vos > 0 says 1 at zero input.
 Printed:
-  vos0_mv, vos63_mv, vos64_mv, vos65_mv, vos127_mv
+  vos0_mv, vos1_mv, vos63_mv, vos64_mv, vos65_mv, vos126_mv, vos127_mv
   range_mv     min(Vos(0) - Vos(64), Vos(64) - Vos(127)), signed: a trim
                that runs the wrong way reads negative
-  step_max_mv  max |Vos(k+1) - Vos(k)| for k = 63, 64, where the nulling
-               pair's tanh is steepest
+  step_max_mv  max |Vos(k+1) - Vos(k)| for k = 0, 63, 64, 126
+  step_end_mv  the larger of the two end steps
   tint_ns      first stage's integration time at the first strobe (strobe
                50 % to the common mode of fn/fp at VDD/2)
 It also runs, in ngspice processes of their own:
@@ -29,9 +31,18 @@ It also runs, in ngspice processes of their own:
     estimate includes the main and nulling pairs, the trees and the string);
     string_noise_nv: the density at the vcm tap at 100 kHz, which must be
     near sqrt(4kT R) (rppd is an r3_cmc device: a silent string fails here);
+  - code steps with the clock held and az=1, as in the calibration's trial
+    cycles (64 -> 32 -> 64 -> 96 -> 64, the largest trial moves; 64 -> 63
+    -> 64, one code across the crossbar's swap; 64 -> 65, one code): the
+    time from the code's change at the comparator's pins until trim_p -
+    trim_n stays within a quarter of one code's step of its end value,
+    settle_<from>_<to>_ns, and the worst, settle_max_ns, which the trial's
+    strobe 7 cycles (437 ns) after the code change needs (design review F1);
   - power-up with the clock stopped (VREF, vcm and top plates from 0 V, az=1,
-    code 64, 2 x 2.2 pF on vcm): vcm_tau_ns, vcm_settle_ns (to 0.1 mV),
-    trim_settle_ns (trim_p - trim_n to 0.05 mV of its end value).
+    code 64, 2 x 2.2 pF on vcm): vcm_tau_ns, powerup_vcm_settle_ns (to
+    0.1 mV), powerup_trim_settle_ns (trim_p - trim_n to 0.05 mV of its end
+    value), against the controller's wait of 48 cycles (powerup_wait_ns,
+    3,000 ns).
 """
 
 import math
@@ -46,13 +57,16 @@ BENCH = "trim_range"
 # code, search command (S: from x0 = 0; R: from where the last search ended)
 PLAN = [
     "A 0", "C 1", "W 2",
-    "S 164 0 65536 9 1",                 # +-131 mV, 512 uV: where Vos(64) lies
-    "R 64 0 1024 7 1",                   # +-2 mV about it, 32 uV, as at 65 and 63
+    "S 64 0 16384 11 1",                 # +-32 mV down to a 32 uV bracket
     "T 65", "W 8", "R 65 0 1024 7 1",    # +-2 mV about Vos(64), 32 uV
-    "T 63", "W 8", "R 63 0 2048 8 1",    # +-4 mV about Vos(65), 32 uV
-    "T 127", "W 8", "S 127 0 65536 8 1",   # +-131 mV, 1 mV
-    "T 0", "W 8", "S 0 0 65536 8 1",
+    "T 63", "W 8", "R 63 -1400 1024 7 1",  # +-2 mV about Vos(65) + 2 steps, 32 uV
+    "T 127", "W 8", "S 127 0 65536 11 1",  # +-131 mV down to a 128 uV bracket
+    "T 126", "W 8", "R 126 0 1024 5 1",  # +-2 mV about Vos(127), 128 uV
+    "T 0", "W 8", "S 0 0 65536 11 1",    # the same at the other end
+    "T 1", "W 8", "R 1 0 1024 5 1",
 ]
+CODES = (0, 1, 63, 64, 65, 126, 127)
+POWERUP_WAIT_NS = 48 * 62.5
 K_BOLTZMANN = 1.380649e-23
 
 
@@ -74,7 +88,7 @@ def search_figures(env, run_dir):
     if not ended:
         raise cb.BenchError("the sequencer did not reach the end of its plan")
     vos = {}
-    for code in (64, 65, 63, 127, 0):
+    for code in CODES:
         if code not in decisions:
             raise cb.BenchError(f"no decisions at code {code}")
         vos[code], _ = cm.offset_mv(decisions[code])
@@ -102,6 +116,15 @@ def noise_figures(env, run_dir, tint):
     return figs, noise, trim_p - trim_n, e_vcm
 
 
+def settle_figures(env, run_dir):
+    cb.run_ngspice(cb.settle_deck(env), run_dir, "trim_range_settle")
+    d = cb.read_columns(Path(run_dir, "settle.txt"), 10)
+    codes = cb.SETTLE_CODES
+    t_changes = [100e-9 + i * cb.SETTLE_SEGMENT for i in range(len(codes) - 1)]
+    return cm.code_step_settling(d[:, 0], d[:, 1:8], d[:, 8] - d[:, 9], codes, t_changes,
+                                 float(env["vdd"]))
+
+
 def powerup_figures(env, run_dir):
     cb.run_ngspice(cb.powerup_deck(env), run_dir, "trim_range_powerup")
     d = cb.read_columns(Path(run_dir, "powerup.txt"), 6)
@@ -118,11 +141,13 @@ def main():
     vos, tint = search_figures(env, run_dir)
     range_mv, step_max = cm.trim_range_figures(vos)
     figs, noise, delta, e_vcm = noise_figures(env, run_dir, tint)
+    settles = settle_figures(env, run_dir)
     tau, vcm_settle, trim_settle = powerup_figures(env, run_dir)
-    for code in (0, 63, 64, 65, 127):
+    for code in CODES:
         print(f"vos{code}_mv = {vos[code]:.4f}")
     print(f"range_mv = {range_mv:.3f}")
     print(f"step_max_mv = {step_max:.4f}")
+    print(f"step_end_mv = {max(abs(vos[1] - vos[0]), abs(vos[127] - vos[126])):.4f}")
     print(f"tint_ns = {tint * 1e9:.4f}")
     print(f"gmid_main = {figs['gmid_main']:.3f}")
     print(f"gmid_null = {figs['gmid_null']:.3f}")
@@ -131,9 +156,13 @@ def main():
     print(f"string_uw = {figs['i_string'] * float(env['vref']) * 1e6:.3f}")
     print(f"noise_mv = {noise * 1e3:.4f}")
     print(f"string_noise_nv = {e_vcm * 1e9:.2f}")
+    for a, b, s in settles:
+        print(f"settle_{a}_{b}_ns = {s * 1e9:.1f}")
+    print(f"settle_max_ns = {max(s for _, _, s in settles) * 1e9:.1f}")
     print(f"vcm_tau_ns = {tau * 1e9:.1f}")
-    print(f"vcm_settle_ns = {vcm_settle * 1e9:.1f}")
-    print(f"trim_settle_ns = {trim_settle * 1e9:.1f}")
+    print(f"powerup_vcm_settle_ns = {vcm_settle * 1e9:.1f}")
+    print(f"powerup_trim_settle_ns = {trim_settle * 1e9:.1f}")
+    print(f"powerup_wait_ns = {POWERUP_WAIT_NS:.1f}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,8 @@ Sequence, from the operating point at code 64 with az=1 (the state that the
 controller's WAIT of 48 cycles reaches from 0 V; that settling is shown by
 trim_range's power-up run at each corner: vcm_settle_ns, trim_settle_ns):
   1. raw offset at code 64: binary search on the input, strobe every clock,
-     +-65 mV, 256 uV resolution (az=0, input through 1 kohm);
+     +-65 mV, 1 mV resolution (az=0, input through 1 kohm): a figure for the
+     datasheet's histogram, which needs no finer bracket;
   2. calibration as the controller: 8 cycles with az=1 and code 64, then 7
      trials of 8 cycles MSB first (trial bit set, az=1 for 7 cycles, az=0
      from the rising edge before the strobe, one strobe in the low half of
@@ -43,7 +44,7 @@ BENCH = "trim_search"
 RAW, FIRST, LAST = 100, 1, 2
 PLAN = [
     "W 2", "A 0", "C 1",
-    f"S {RAW} 0 32768 9 1",
+    f"S {RAW} 0 32768 7 1",
     "K 8",
     f"Q {FIRST} 0 4096 {LAST} 0 4096 7",
 ]

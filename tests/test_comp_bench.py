@@ -54,3 +54,28 @@ def test_mismatch_tags():
     assert tags["@n.xdut.xm2.nsg13_lv_nmos[delvto]"] == pytest.approx(-2e-3)
     with pytest.raises(cb.BenchError):
         cb.mismatch_tags("nothing here")
+
+
+def test_netlist_with_offset_finds_main_device_by_nets(tmp_path):
+    """The offset source goes on every MOS with gate inp and drain or source
+    fn, under any name (extracted netlists split fingers and rename), and
+    nowhere else; a netlist without such a device fails."""
+    net = tmp_path / "cells.spice"
+    net.write_text("\n".join([
+        ".subckt lagaz_comp inp inn fn_port vdd vss",
+        "XM1 fn inp tail vss sg13_lv_nmos w=2u l=0.2u",
+        "X12 tail inp fn vss sg13_lv_nmos w=2u l=0.2u",
+        "XM2 fp inn tail vss sg13_lv_nmos w=8u l=0.2u",
+        "XMAZ inp az vcm vss sg13_lv_nmos w=2u l=0.13u",
+        ".ends lagaz_comp", ""]))
+    out = cb.netlist_with_offset(net, 12.0, tmp_path).read_text().splitlines()
+    assert "XM1 fn inp_os tail vss sg13_lv_nmos w=2u l=0.2u" in out
+    assert "X12 tail inp_os fn vss sg13_lv_nmos w=2u l=0.2u" in out
+    assert "XM2 fp inn tail vss sg13_lv_nmos w=8u l=0.2u" in out
+    assert "XMAZ inp az vcm vss sg13_lv_nmos w=2u l=0.13u" in out
+    assert "Vos_extra inp_os inp DC 0.012" in out
+    assert out.index("Vos_extra inp_os inp DC 0.012") < out.index(".ends lagaz_comp")
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt lagaz_comp inp inn\nXM2 fp inn tail vss sg13_lv_nmos\n.ends lagaz_comp\n")
+    with pytest.raises(cb.BenchError):
+        cb.netlist_with_offset(bad, 12.0, tmp_path)

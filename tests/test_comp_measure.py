@@ -62,6 +62,11 @@ def test_trim_range_signed_and_step():
     # a trim that runs the wrong way reads negative
     rev, _ = cm.trim_range_figures({0: -40.0, 63: -0.7, 64: 0.0, 65: 0.7, 127: 40.0})
     assert rev == pytest.approx(-40.0)
+    # steps at the ends count, in both orders of size (design review T2)
+    ends = {0: 40.0, 1: 38.9, 63: 0.6, 64: 0.0, 65: -0.6, 126: -39.2, 127: -40.0}
+    assert cm.trim_range_figures(ends)[1] == pytest.approx(1.1)
+    ends.update({1: 39.3, 126: -38.8})
+    assert cm.trim_range_figures(ends)[1] == pytest.approx(1.2)
 
 
 def test_trim_range_missing_raises():
@@ -129,3 +134,66 @@ def test_settle_failures():
         cm.time_constant(t, 0.6 + 1e-3 * np.exp(t / 1e-7), 0.6, 1e-1, 1e-3)  # grows
     with pytest.raises(cm.MeasureError):
         cm.settle_time(t[:1], v[:1], 0.0, 1e-3)
+
+
+def _code_record(codes, t_changes, taus, delta=0.5e-3, vdd=1.2, dt=1e-9, t_end=None, pin_delay=0.1e-9):
+    """Pins and trim_p - trim_n for a code sequence: each step an exponential
+    of its own tau from the pins' change (the source's start plus pin_delay)."""
+    t_end = t_end or t_changes[-1] + 2e-6
+    t = np.arange(0, t_end, dt)
+    pins = np.zeros((t.size, 7))
+    d = np.full(t.size, (2 * codes[0] - 127) * delta)
+    for i, tc in enumerate([0.0] + list(t_changes)):
+        code = codes[i]
+        start = tc + (pin_delay if i else 0.0)
+        on = t >= start
+        for b in range(7):
+            pins[on, b] = vdd * ((code >> (6 - b)) & 1)
+        if i:
+            before = (2 * codes[i - 1] - 127) * delta
+            after = (2 * code - 127) * delta
+            d[on] = after + (before - after) * np.exp(-(t[on] - start) / taus[i - 1])
+    return t, pins, d
+
+
+def test_code_step_settling_known_taus():
+    """Exponentials of known tau: the time to a quarter of a code's step is
+    tau ln(|move| / (step / 4)), from the pins' change, for a 32-code move,
+    the crossbar's swap and a one-code move."""
+    codes = [64, 32, 64, 63, 64]
+    t_changes = [100e-9, 2.1e-6, 4.1e-6, 6.1e-6]
+    taus = [90e-9, 60e-9, 30e-9, 45e-9]
+    t, pins, d = _code_record(codes, t_changes, taus)
+    res = cm.code_step_settling(t, pins, d, codes, t_changes, 1.2)
+    assert [(a, b) for a, b, _ in res] == [(64, 32), (32, 64), (64, 63), (63, 64)]
+    step = 1e-3
+    for (a, b, s), tau in zip(res, taus):
+        expected = tau * math.log(abs(b - a) * step / (step / 4))
+        assert s == pytest.approx(expected, rel=0.02, abs=2e-9)
+    # a factor of 2 in tau doubles the time, and it is timed from the pins
+    t, pins, d = _code_record(codes, t_changes, [2 * x for x in taus], pin_delay=20e-9)
+    res2 = cm.code_step_settling(t, pins, d, codes, t_changes, 1.2)
+    for (_, _, s1), (_, _, s2) in zip(res, res2):
+        assert s2 == pytest.approx(2 * s1, rel=0.03)
+
+
+def test_code_step_settling_failures():
+    codes = [64, 32]
+    t_changes = [100e-9]
+    t, pins, d = _code_record(codes, t_changes, [90e-9])
+    with pytest.raises(cm.MeasureError):       # one code only: no step size
+        cm.code_step_settling(t, pins, d, codes, t_changes, 1.2)
+    codes = [64, 32, 96]
+    t_changes = [100e-9, 2.1e-6]
+    t, pins, d = _code_record(codes, t_changes, [90e-9, 90e-9])
+    with pytest.raises(cm.MeasureError):       # a reversed trim: wrong sign
+        cm.code_step_settling(t, pins, -d, codes, t_changes, 1.2)
+    stuck = pins.copy()
+    stuck[:, 1] = 0.0                          # t5 never moves
+    with pytest.raises(cm.MeasureError):
+        cm.code_step_settling(t, stuck, d, codes, t_changes, 1.2)
+    t, pins, d = _code_record(codes, t_changes, [90e-9, 3e-6])   # not settled
+    with pytest.raises(cm.MeasureError):
+        cm.code_step_settling(t, pins, d, codes, t_changes, 1.2)
+    with pytest.raises(cm.MeasureError):
+        cm.code_step_settling(t, pins[:, :6], d, codes, t_changes, 1.2)

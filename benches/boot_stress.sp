@@ -1,11 +1,11 @@
-* boot_stress: two lagaz_boot at the plan's timing, with 0.15 <-> 1.05 V input steps (design review D8)
+* boot_stress: two lagaz_boot at the conversion timing, with 0.15 <-> 1.05 V input steps (design review D8)
 *
-* Timing of the plan (fclk 16 MHz, 1 MS/s): cycle 0 az = 1 (top plates to vcm), cycles 1-5 smp = 1
-* (312 ns tracking), cycles 6-15 hold. smp and az come from kit buffers. The input of each side comes
-* from a 100 ohm source; the P side steps 0.15 -> 1.05 V in cycle 0 of periods 1 and 2 (while smp = 0
-* and the top plate sits at vcm: the D8 case) and 1.05 -> 0.15 V in period 3; the N side is the mirror
-* about 0.6 V. In the holds of periods 1 and 3 the input jumps the other way, so the off switch holds
-* 0.9 V across it while the top plate droops.
+* Conversion timing (the architecture, section Conversion; fclk 16 MHz, 1 MS/s): cycle 0 az = 1 (top
+* plates to vcm), cycles 1-5 smp = 1 (312 ns tracking), cycles 6-15 hold. smp and az come from kit
+* buffers. The input of each side comes from a 100 ohm source; the P side steps 0.15 -> 1.05 V in
+* cycle 0 of periods 1 and 2 (while smp = 0 and the top plate sits at vcm: the D8 case) and
+* 1.05 -> 0.15 V in period 3; the N side is the mirror about 0.6 V. In the holds of periods 1 and 3
+* the input jumps the other way, so the off switch holds 0.9 V across it while the top plate droops.
 * Each top plate carries 2.2 pF of cap_cmim (one lagaz_cdac side), 25 fF of estimated wire and
 * comparator load, and the az switch: a kit NMOS to vcm through a 1 kohm rppd.
 *

@@ -17,11 +17,12 @@
 * through 1 kohm; clk (0.2 ns edges, 50 ohm), en, az and t through kit
 * buffers; outp and outn each load a kit buffer; VREF through 1 ohm and
 * 1 nH; the cell's VDD through 0.5 ohm from a supply of its own, so that
-* power_uw is the comparator's alone (string on VREF: vref_uw).
+* power_uw is the comparator's alone (string on VREF: vref_uw). signoff
+* gives the models and the subcircuits of lagaz_comp and of the kit's
+* sg13g2_buf_1, found by the names placed below.
 * trtol=1: at the default of 7 the comparator's offset came out 0.3 to
 * 0.6 mV wrong against trtol=1 (doc/notes/comp_timestep_offset.md).
 
-.include "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .param vin=1m fs=0.9 per=62.5n
 
 * Supplies: the cell's VDD, the bench's (buffers and loads), VREF.

@@ -1,43 +1,12 @@
-// lagaz_sar: SAR controller of the Lagaz 10-bit ADC, with power-up offset
-// calibration of the comparator (autozero with digital offset storage).
-// Sequences: the architecture's "Conversion" and "Power-up calibration";
-// design review D1 (no trim code in the first word) and D6 (smp, hi, lo,
-// dvalid held at 0 through calibration).
-//
-// One clock (clk, 16 MHz), everything on its rising edge. rst_n is
-// asynchronous, active low: low at any time returns to the start of
-// calibration. Every output is a flip-flop.
-//
-// The comparator's strobe is NOT clk AND en (outside this block), so a
-// decision is made in the low half of a cycle with en=1 and is read here at
-// the next rising edge.
-//
-// Conversion, 16 cycles (cyc = number of the cycle a rising edge starts):
-//   0     smp=0 az=1 en=0; b0 captured; dout={b9..b0}, dvalid=1 if a whole
-//         conversion preceded; hi=lo=0 (top plates held at vcm by az)
-//   1-5   smp=1 (track), az=0, en=0
-//   6     smp=0, en=1; b9 decided on the falling edge
-//   7-15  capture b(k+1)=cmp, set hi[k] if 1 else lo[k], k = 15-cyc = 8..0;
-//         b(k) decided on the falling edge
-// dout is offset binary, b9=1 when v(inp) > v(inn) (cmp=1).
-//
-// Calibration (after rst_n rises, before the first conversion):
-//   WAIT cycles with az=1, en=0, t=64; then 7 trials of 8 cycles, t bit
-//   9..3 of the SAR register, MSB first. Trial cycle 0 sets the trial bit
-//   and keeps (cmp=1) or clears (cmp=0) the previous trial's bit; az=1 in
-//   trial cycles 0-6; cycle 7 az=0, en=1 (one strobe). The edge after the
-//   last trial keeps or clears bit 3, copies the code into t, clears the
-//   SAR register, raises cal_done and starts conversion cycle 0 (dvalid=0).
-//   Increasing code moves the input-referred offset negative, so cmp=1
-//   (positive offset) keeps the bit.
-//   Trial j starts at the (WAIT+8j)-th rising edge after rst_n rises;
-//   cal_done rises at the (WAIT+56)-th (104th, 6.5 us at 16 MHz).
+// lagaz_sar: the SAR controller of Lagaz, which also finds the comparator's
+// trim code at power-up (sequences: the architecture, sections Conversion and
+// Power-up calibration).
 
 `timescale 1ps/1ps
 
 module lagaz_sar (
     input  logic       clk,
-    input  logic       rst_n,
+    input  logic       rst_n,     // asynchronous, active low: back to the start of calibration
     input  logic       cmp,       // 1 when v(inp) > v(inn) at the last strobe
     output logic       smp,       // bootstrapped input switches on (track)
     output logic       az,        // comparator inputs to vcm
@@ -47,15 +16,14 @@ module lagaz_sar (
     output logic [6:0] t,         // trim register: SAR bits [9:3] during
                                   // calibration, then the code found
     output logic       cal_done,
-    output logic [9:0] dout,
+    output logic [9:0] dout,      // offset binary, b9 = 1 when v(inp) > v(inn)
     output logic       dvalid
 );
 
-    // Settling before the first trial (review issue 4, case 3: 16 cycles
-    // were too short for the decoupled vcm tap to charge at power-up). The
-    // vcm tap of the string, with its decoupling and both top plates on it
-    // (az=1), must settle to well under a trim step before the first
-    // strobe. Trial 0 starts at the WAIT-th rising edge after rst_n rises,
+    // Settling before the first trial: the vcm tap of the string, with its
+    // decoupling and both top plates on it (az=1), must settle to well under
+    // a trim step before the first strobe (16 cycles were too short at
+    // power-up). Trial 0 starts at the WAIT-th rising edge after rst_n rises,
     // at least WAIT-1 = 47 whole cycles (2.94 us) later: at least 8 time
     // constants for tau <= 367 ns (the measured tau of the tap comes from
     // lagaz_comp's bench). A multiple of 8 keeps the trial counter simple.
@@ -79,7 +47,8 @@ module lagaz_sar (
     assign tcyc   = m[2:0];
 
     // SAR register at the start of a trial: the previous trial's bit kept
-    // (cmp=1) or cleared (cmp=0), the new trial bit set.
+    // (cmp=1) or cleared (cmp=0), the new trial bit set. A higher code moves
+    // the input-referred offset negative, so a positive offset keeps the bit.
     logic [9:1] sar_trial;
     always_comb begin
         sar_trial = sar;
@@ -113,9 +82,9 @@ module lagaz_sar (
             ccnt <= ccnt_n;
             if (ccnt_n == 7'(CAL_END)) begin
                 // Last trial's decision on bit 3; the code goes to the trim
-                // register, the SAR register is cleared (review D1), and
-                // this edge starts cycle 0 of the first conversion with
-                // dvalid=0 and dout left alone.
+                // register, the SAR register is cleared (no trim bit in the
+                // first word), and this edge starts cycle 0 of the first
+                // conversion with dvalid=0 and dout left alone.
                 t        <= {sar[9:4], cmp};
                 sar      <= '0;
                 cal_done <= 1'b1;
@@ -138,7 +107,7 @@ module lagaz_sar (
                 4'd0: begin
                     dout   <= {sar[9:1], cmp};   // b0 decided in cycle 15
                     dvalid <= 1'b1;   // the first cycle 0 after cal_done is
-                                      // the calibration branch above (D1)
+                                      // the calibration branch above
                     sar    <= '0;
                     hi     <= '0;
                     lo     <= '0;

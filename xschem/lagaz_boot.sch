@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/gen/mk_boot_sch.py (python3 xschem/gen/mk_boot_sch.py xschem); edit the script, not this file.} -400 -1100 0 0 0.4 0.4 {}
 T {lagaz_boot: bootstrapped NMOS top-plate switch (Abo-Gray style), on while smp = 1} -400 -960 0 0 0.5 0.5 {}
 T {Off (smp = 0): MNB grounds cb, MPC charges ct to VDD, g = 0 through MND1/MND2, MPQ holds p = ct so MPG is off.} -400 -920 0 0 0.3 0.3 {}
 T {On (smp = 1): MNK kicks p low, MPG joins ct to g, MNI lifts cb to vin, so g = vin + about 0.8 VDD (Cb against the parasitics of g and ct).} -400 -890 0 0 0.3 0.3 {}
@@ -16,6 +15,7 @@ C {iopin.sym} -350 -460 0 0 {name=p2 lab=top}
 C {ipin.sym} -350 -420 0 0 {name=p3 lab=smp}
 C {iopin.sym} -350 -380 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -350 -340 0 0 {name=p5 lab=vss}
+T {the switch and its input side} -40 -440 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MSW l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X as=1.44p ad=1.44p ps=9.44u pd=9.44u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 -330 20 -350 {lab=vin}
 C {lab_pin.sym} 20 -350 3 0 {name=l1 sig_type=std_logic lab=vin}
@@ -50,6 +50,7 @@ N 1220 -300 1240 -300 {lab=vss}
 C {lab_pin.sym} 1240 -300 2 0 {name=l12 sig_type=std_logic lab=vss}
 T {grounds cb in the off phase; gate delayed by
 MNI2/MNI3 so it acts after MSW is off} 1250 -320 0 0 0.2 0.2 {}
+T {the boost capacitor and the PMOS on ct} -40 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CB model=cap_cmim w=10.6u l=10.6u m=1 spiceprefix=X}
 N 0 -30 0 -50 {lab=ct}
 C {lab_pin.sym} 0 -50 3 0 {name=l13 sig_type=std_logic lab=ct}
@@ -93,6 +94,7 @@ C {lab_pin.sym} 1840 0 2 0 {name=l26 sig_type=std_logic lab=ct}
 T {holds p = ct while g is low, so MPG is off in
 the off phase; small, MNK overpowers it at the
 on edge} 1850 -20 0 0 0.2 0.2 {}
+T {the gate of MPG} -40 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 270 20 250 {lab=vdd}
 C {lab_pin.sym} 20 250 3 0 {name=l27 sig_type=std_logic lab=vdd}
@@ -126,6 +128,7 @@ N 1220 300 1240 300 {lab=vss}
 C {lab_pin.sym} 1240 300 2 0 {name=l38 sig_type=std_logic lab=vss}
 T {gate g: holds p = cb = vin in the on phase (MNK
 alone would stop at VDD - Vt)} 1250 280 0 0 0.2 0.2 {}
+T {the discharge path of g} -40 460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MND1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=0.57p ps=7.36u pd=3.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 570 20 550 {lab=g}
 C {lab_pin.sym} 20 550 3 0 {name=l39 sig_type=std_logic lab=g}
@@ -161,72 +164,81 @@ N 1220 600 1240 600 {lab=vdd}
 C {lab_pin.sym} 1240 600 2 0 {name=l50 sig_type=std_logic lab=vdd}
 T {holds x at VDD in the on phase, so MND1 sees g -
 VDD, not g - (VDD - Vt)} 1250 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MNI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 20 870 20 850 {lab=smpb}
-C {lab_pin.sym} 20 850 3 0 {name=l51 sig_type=std_logic lab=smpb}
-N 20 930 20 950 {lab=vss}
-C {lab_pin.sym} 20 950 1 0 {name=l52 sig_type=std_logic lab=vss}
-N -20 900 -40 900 {lab=smp}
-C {lab_pin.sym} -40 900 0 0 {name=l53 sig_type=std_logic lab=smp}
-N 20 900 40 900 {lab=vss}
-C {lab_pin.sym} 40 900 2 0 {name=l54 sig_type=std_logic lab=vss}
-T {smpb = not smp} 50 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 900 0 0 {name=MPI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 320 870 320 850 {lab=vdd}
-C {lab_pin.sym} 320 850 3 0 {name=l55 sig_type=std_logic lab=vdd}
-N 320 930 320 950 {lab=smpb}
-C {lab_pin.sym} 320 950 1 0 {name=l56 sig_type=std_logic lab=smpb}
-N 280 900 260 900 {lab=smp}
-C {lab_pin.sym} 260 900 0 0 {name=l57 sig_type=std_logic lab=smp}
-N 320 900 340 900 {lab=vdd}
-C {lab_pin.sym} 340 900 2 0 {name=l58 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MNI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 620 870 620 850 {lab=s2}
-C {lab_pin.sym} 620 850 3 0 {name=l59 sig_type=std_logic lab=s2}
-N 620 930 620 950 {lab=vss}
-C {lab_pin.sym} 620 950 1 0 {name=l60 sig_type=std_logic lab=vss}
-N 580 900 560 900 {lab=smpb}
-C {lab_pin.sym} 560 900 0 0 {name=l61 sig_type=std_logic lab=smpb}
-N 620 900 640 900 {lab=vss}
-C {lab_pin.sym} 640 900 2 0 {name=l62 sig_type=std_logic lab=vss}
-T {two inverters: delay for MNB} 650 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=MPI2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 920 870 920 850 {lab=vdd}
-C {lab_pin.sym} 920 850 3 0 {name=l63 sig_type=std_logic lab=vdd}
-N 920 930 920 950 {lab=s2}
-C {lab_pin.sym} 920 950 1 0 {name=l64 sig_type=std_logic lab=s2}
-N 880 900 860 900 {lab=smpb}
-C {lab_pin.sym} 860 900 0 0 {name=l65 sig_type=std_logic lab=smpb}
-N 920 900 940 900 {lab=vdd}
-C {lab_pin.sym} 940 900 2 0 {name=l66 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MNI3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1220 870 1220 850 {lab=smpbd}
-C {lab_pin.sym} 1220 850 3 0 {name=l67 sig_type=std_logic lab=smpbd}
-N 1220 930 1220 950 {lab=vss}
-C {lab_pin.sym} 1220 950 1 0 {name=l68 sig_type=std_logic lab=vss}
-N 1180 900 1160 900 {lab=s2}
-C {lab_pin.sym} 1160 900 0 0 {name=l69 sig_type=std_logic lab=s2}
-N 1220 900 1240 900 {lab=vss}
-C {lab_pin.sym} 1240 900 2 0 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 900 0 0 {name=MPI3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1520 870 1520 850 {lab=vdd}
-C {lab_pin.sym} 1520 850 3 0 {name=l71 sig_type=std_logic lab=vdd}
-N 1520 930 1520 950 {lab=smpbd}
-C {lab_pin.sym} 1520 950 1 0 {name=l72 sig_type=std_logic lab=smpbd}
-N 1480 900 1460 900 {lab=s2}
-C {lab_pin.sym} 1460 900 0 0 {name=l73 sig_type=std_logic lab=s2}
-N 1520 900 1540 900 {lab=vdd}
-C {lab_pin.sym} 1540 900 2 0 {name=l74 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CPG model=cparasitic C=5f spiceprefix=X}
-N 0 1170 0 1150 {lab=g}
-C {lab_pin.sym} 0 1150 3 0 {name=l75 sig_type=std_logic lab=g}
-N 0 1230 0 1250 {lab=vss}
-C {lab_pin.sym} 0 1250 1 0 {name=l76 sig_type=std_logic lab=vss}
-T {est. wire load of g (5 fF)} 30 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=CPCT model=cparasitic C=5f spiceprefix=X}
-N 600 1170 600 1150 {lab=ct}
-C {lab_pin.sym} 600 1150 3 0 {name=l77 sig_type=std_logic lab=ct}
-N 600 1230 600 1250 {lab=vss}
-C {lab_pin.sym} 600 1250 1 0 {name=l78 sig_type=std_logic lab=vss}
+T {the local inverters: smpb = not smp, then two more for smpbd, the delayed gate of MNB} -40 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=MPI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 20 820 20 800 {lab=vdd}
+C {lab_pin.sym} 20 800 3 0 {name=l51 sig_type=std_logic lab=vdd}
+N 20 850 40 850 {lab=vdd}
+C {lab_pin.sym} 40 850 2 0 {name=l52 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 970 0 0 {name=MNI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 20 1000 20 1020 {lab=vss}
+C {lab_pin.sym} 20 1020 1 0 {name=l53 sig_type=std_logic lab=vss}
+N 20 970 40 970 {lab=vss}
+C {lab_pin.sym} 40 970 2 0 {name=l54 sig_type=std_logic lab=vss}
+N 20 880 20 910 {lab=smpb}
+N 20 910 20 940 {lab=smpb}
+N 20 910 100 910 {lab=smpb}
+C {lab_pin.sym} 100 910 2 0 {name=l55 sig_type=std_logic lab=smpb}
+N -20 850 -40 850 {lab=smp}
+N -40 850 -40 910 {lab=smp}
+N -40 910 -40 970 {lab=smp}
+N -40 970 -20 970 {lab=smp}
+N -40 910 -80 910 {lab=smp}
+C {lab_pin.sym} -80 910 0 0 {name=l56 sig_type=std_logic lab=smp}
+T {smpb = not smp} 150 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 850 0 0 {name=MPI2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 620 820 620 800 {lab=vdd}
+C {lab_pin.sym} 620 800 3 0 {name=l57 sig_type=std_logic lab=vdd}
+N 620 850 640 850 {lab=vdd}
+C {lab_pin.sym} 640 850 2 0 {name=l58 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 970 0 0 {name=MNI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 620 1000 620 1020 {lab=vss}
+C {lab_pin.sym} 620 1020 1 0 {name=l59 sig_type=std_logic lab=vss}
+N 620 970 640 970 {lab=vss}
+C {lab_pin.sym} 640 970 2 0 {name=l60 sig_type=std_logic lab=vss}
+N 620 880 620 910 {lab=s2}
+N 620 910 620 940 {lab=s2}
+N 620 910 700 910 {lab=s2}
+C {lab_pin.sym} 700 910 2 0 {name=l61 sig_type=std_logic lab=s2}
+N 580 850 560 850 {lab=smpb}
+N 560 850 560 910 {lab=smpb}
+N 560 910 560 970 {lab=smpb}
+N 560 970 580 970 {lab=smpb}
+N 560 910 520 910 {lab=smpb}
+C {lab_pin.sym} 520 910 0 0 {name=l62 sig_type=std_logic lab=smpb}
+T {two inverters: delay for MNB} 750 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 850 0 0 {name=MPI3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1220 820 1220 800 {lab=vdd}
+C {lab_pin.sym} 1220 800 3 0 {name=l63 sig_type=std_logic lab=vdd}
+N 1220 850 1240 850 {lab=vdd}
+C {lab_pin.sym} 1240 850 2 0 {name=l64 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 970 0 0 {name=MNI3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1220 1000 1220 1020 {lab=vss}
+C {lab_pin.sym} 1220 1020 1 0 {name=l65 sig_type=std_logic lab=vss}
+N 1220 970 1240 970 {lab=vss}
+C {lab_pin.sym} 1240 970 2 0 {name=l66 sig_type=std_logic lab=vss}
+N 1220 880 1220 910 {lab=smpbd}
+N 1220 910 1220 940 {lab=smpbd}
+N 1220 910 1300 910 {lab=smpbd}
+C {lab_pin.sym} 1300 910 2 0 {name=l67 sig_type=std_logic lab=smpbd}
+N 1180 850 1160 850 {lab=s2}
+N 1160 850 1160 910 {lab=s2}
+N 1160 910 1160 970 {lab=s2}
+N 1160 970 1180 970 {lab=s2}
+N 1160 910 1120 910 {lab=s2}
+C {lab_pin.sym} 1120 910 0 0 {name=l68 sig_type=std_logic lab=s2}
+T {smpbd to MNB} 1350 920 0 0 0.2 0.2 {}
+T {estimated wire and well loads} -40 1160 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1250 0 0 {name=CPG model=cparasitic C=5f spiceprefix=X}
+N 0 1220 0 1200 {lab=g}
+C {lab_pin.sym} 0 1200 3 0 {name=l75 sig_type=std_logic lab=g}
+N 0 1280 0 1300 {lab=vss}
+C {lab_pin.sym} 0 1300 1 0 {name=l76 sig_type=std_logic lab=vss}
+T {est. wire load of g (5 fF)} 30 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1250 0 0 {name=CPCT model=cparasitic C=5f spiceprefix=X}
+N 600 1220 600 1200 {lab=ct}
+C {lab_pin.sym} 600 1200 3 0 {name=l77 sig_type=std_logic lab=ct}
+N 600 1280 600 1300 {lab=vss}
+C {lab_pin.sym} 600 1300 1 0 {name=l78 sig_type=std_logic lab=vss}
 T {est. wire and n-well load of ct (5 fF):
-three wells on ct} 630 1180 0 0 0.2 0.2 {}
+three wells on ct} 630 1230 0 0 0.2 0.2 {}

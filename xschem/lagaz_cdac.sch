@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/gen/mk_cdac_sch.py (python3 xschem/gen/mk_cdac_sch.py xschem); edit the script, not this file.} -400 -1100 0 0 0.4 0.4 {}
 T {lagaz_cdac: one side of the split-MSB array, 2 x (256,128,...,1) + 2 dummies = 1024 cap_cmim units of 1.15 um square (2.17 fF)} -600 -1000 0 0 0.5 0.5 {}
 T {A half (CAk): bottom plates start at VREF; dn[k] = 1 takes them to GND through one inverter whose output stage is between GND and VREF.} -600 -960 0 0 0.3 0.3 {}
 T {B half (CBk): bottom plates start at GND; up[k] = 1 takes them to VREF through two stages, the last between GND and VREF (non-inverting).} -600 -930 0 0 0.3 0.3 {}
@@ -17,6 +16,10 @@ C {ipin.sym} -550 -680 0 0 {name=p3 lab=up[8:0]}
 C {iopin.sym} -550 -640 0 0 {name=p4 lab=vref}
 C {iopin.sym} -550 -600 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -550 -560 0 0 {name=p6 lab=vss}
+T {A half: units of weight k
+between top and ba k, and
+the wire load of ba k
+(5 fF + 0.35 fF a unit)} -560 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -450 0 0 {name=CA8[255:0] model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N 0 -480 0 -500 {lab=top}
 C {lab_pin.sym} 0 -500 3 0 {name=l1 sig_type=std_logic lab=top}
@@ -28,6 +31,9 @@ N 120 -480 120 -500 {lab=ba8}
 C {lab_pin.sym} 120 -500 3 0 {name=l3 sig_type=std_logic lab=ba8}
 N 120 -420 120 -400 {lab=vss}
 C {lab_pin.sym} 120 -400 1 0 {name=l4 sig_type=std_logic lab=vss}
+T {A driver PMOS, source and
+well on VREF: w = 2u x 2^(k-8),
+at least 0.15u} -560 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=MPA8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 -280 20 -300 {lab=vref}
 C {lab_pin.sym} 20 -300 3 0 {name=l5 sig_type=std_logic lab=vref}
@@ -38,6 +44,9 @@ C {lab_pin.sym} -40 -250 0 0 {name=l7 sig_type=std_logic lab=dn[8]}
 N 20 -250 40 -250 {lab=vref}
 C {lab_pin.sym} 40 -250 2 0 {name=l8 sig_type=std_logic lab=vref}
 T {A driver} 50 -270 0 0 0.2 0.2 {}
+T {A driver NMOS:
+w = 1u x 2^(k-8),
+at least 0.15u} -560 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MNA8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 -80 20 -100 {lab=ba8}
 C {lab_pin.sym} 20 -100 3 0 {name=l9 sig_type=std_logic lab=ba8}
@@ -279,6 +288,9 @@ N 2620 -50 2600 -50 {lab=dn[0]}
 C {lab_pin.sym} 2600 -50 0 0 {name=l107 sig_type=std_logic lab=dn[0]}
 N 2660 -50 2680 -50 {lab=vss}
 C {lab_pin.sym} 2680 -50 2 0 {name=l108 sig_type=std_logic lab=vss}
+T {B half: units of weight k
+between top and bb k, and
+the wire load of bb k} -560 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CB8[255:0] model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N 0 270 0 250 {lab=top}
 C {lab_pin.sym} 0 250 3 0 {name=l109 sig_type=std_logic lab=top}
@@ -290,6 +302,9 @@ N 120 270 120 250 {lab=bb8}
 C {lab_pin.sym} 120 250 3 0 {name=l111 sig_type=std_logic lab=bb8}
 N 120 330 120 350 {lab=vss}
 C {lab_pin.sym} 120 350 1 0 {name=l112 sig_type=std_logic lab=vss}
+T {B output stage PMOS, source
+and well on VREF: as the
+A driver} -560 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPB8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 470 20 450 {lab=vref}
 C {lab_pin.sym} 20 450 3 0 {name=l113 sig_type=std_logic lab=vref}
@@ -300,6 +315,8 @@ C {lab_pin.sym} -40 500 0 0 {name=l115 sig_type=std_logic lab=upb8}
 N 20 500 40 500 {lab=vref}
 C {lab_pin.sym} 40 500 2 0 {name=l116 sig_type=std_logic lab=vref}
 T {B output stage} 50 480 0 0 0.2 0.2 {}
+T {B output stage NMOS:
+as the A driver} -560 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MNB8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 670 20 650 {lab=bb8}
 C {lab_pin.sym} 20 650 3 0 {name=l117 sig_type=std_logic lab=bb8}
@@ -309,6 +326,8 @@ N -20 700 -40 700 {lab=upb8}
 C {lab_pin.sym} -40 700 0 0 {name=l119 sig_type=std_logic lab=upb8}
 N 20 700 40 700 {lab=vss}
 C {lab_pin.sym} 40 700 2 0 {name=l120 sig_type=std_logic lab=vss}
+T {B first stage PMOS (VDD):
+0.6u for k >= 7, else 0.3u} -560 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 950 0 0 {name=MPU8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 920 20 900 {lab=vdd}
 C {lab_pin.sym} 20 900 3 0 {name=l121 sig_type=std_logic lab=vdd}
@@ -319,6 +338,8 @@ C {lab_pin.sym} -40 950 0 0 {name=l123 sig_type=std_logic lab=up[8]}
 N 20 950 40 950 {lab=vdd}
 C {lab_pin.sym} 40 950 2 0 {name=l124 sig_type=std_logic lab=vdd}
 T {B first stage (VDD)} 50 930 0 0 0.2 0.2 {}
+T {B first stage NMOS:
+0.3u for k >= 7, else 0.15u} -560 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1150 0 0 {name=MNU8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 1120 20 1100 {lab=upb8}
 C {lab_pin.sym} 20 1100 3 0 {name=l125 sig_type=std_logic lab=upb8}

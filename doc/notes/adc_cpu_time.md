@@ -14,16 +14,17 @@ one thread, this machine):
 - Damping the decoupling (doc/notes/adc_decap_ringing.md) and reltol 1e-3
   bring a 1 us cut (VDD ramp and 12 clocks of the power-up wait) to 114 s.
 
-Cause: the plan's estimate scaled a one-minute comparator bench by device
-count, but the cost is set by MOS evaluations times time points, and every
-one of the 1,016 static tree devices is evaluated at every time point of
-every clock edge of the 15 us run (about 250 clocks).
+Cause: the estimate behind the ten-minute budget scaled a one-minute
+comparator bench by device count, but the cost is set by MOS evaluations
+times time points, and every one of the 1,016 static tree devices is
+evaluated at every time point of every clock edge of the 15 us run (about
+250 clocks).
 
-Fix: none yet within this issue. The bench's `minutes` is set to what the
-run needs, the README records the measured CPU time, and the budget of D9
-stays open in signoff/pending. Ways to try next: find what in d_cosim cuts
-the time step at every clock edge (its `delay`, the bridges' ramps and
-delays changed nothing in a first try), and fewer time points per edge.
+Fix: none yet. The bench's `minutes` is set to what the run needs, the
+README records the measured CPU time, and the budget of D9 stays open in
+signoff/pending. Ways to try next: find what in d_cosim cuts the time step
+at every clock edge (its `delay`, the bridges' ramps and delays changed
+nothing in a first try), and fewer time points per edge.
 
 Later: the bench's 1 nH on VDD was most of the time points; without it the
 run takes 20 to 23 minutes a corner (doc/notes/adc_vdd_inductor.md).

@@ -12,9 +12,9 @@ points of an idle clock cycle were spent there. A larger or more damped
 VDD decoupling (20 or 40 pF, 10 to 14 ohm, or a separate damping branch)
 brought the cut to 3,295-4,002 points only.
 
-Cause: the bench put 1 nH in series with VDD, where the issue asks for a
-real source impedance on VREF (about 1 ohm and 1 nH), not on VDD. The
-comparator benches had already dropped it (doc/notes/comp_supply_ringing.md).
+Cause: the bench put 1 nH in series with VDD, where only VREF is to see a
+real source impedance (about 1 ohm and 1 nH). The comparator benches had
+already dropped it (doc/notes/comp_supply_ringing.md).
 
 Fix: VDD through 0.5 ohm without inductance; VREF keeps 1 ohm and 1 nH. The
 maximum step of the transient is set to 5 ns (it defaulted to the 1 ns

@@ -23,12 +23,12 @@ the ringing tripled the points, doc/notes/comp_supply_ringing.md);
 fewer steps in every search (kept: brackets of 32 to 128 uV where it
 matters, 1 mV at codes 0 and 127).
 
-Not tried, for the lead to decide (they change the architecture's
-"two complementary 7-bit T-gate trees"): PMOS-only tree switches (at 0.6 V
-and 1.08 V the PMOS carries the current anyway: a T-gate of 0.5/1 um is
-75 kohm at ss_cold, 1/1 um 74 kohm), which halves the tree devices; the
-scratch cell with them ran 30 s a us of strobing against 54 s (KLU), i.e.
-about 45 % less per bench.
+Not tried, as they would change the architecture's "two complementary
+7-bit T-gate trees": PMOS-only tree switches (at 0.6 V and 1.08 V the
+PMOS carries the current anyway: a T-gate of 0.5/1 um is 75 kohm at
+ss_cold, 1/1 um 74 kohm), which halves the tree devices; the scratch
+cell with them ran 30 s a us of strobing against 54 s (KLU), i.e. about
+45 % less per bench.
 
 ## Later: what the benches do now
 

@@ -10,4 +10,4 @@ the ringing.
 Fix in the comparator benches: VDD through 0.5 ohm only; VREF keeps 1 ohm and
 1 nH (it made no difference there). For the whole-ADC bench this means that
 either the top gets on-chip decoupling on VDD or its runs pay for the
-ringing; that is the lead's call.
+ringing.

@@ -19,6 +19,11 @@ the leaves' netlist is copied with an ideal source of X mV in series with
 the gate of the comparator's main device on inp, standing for a mismatch
 draw with a large raw offset of known sign; the calibration must trim it,
 so the fitted line's zero crossing (zero_abs_mv) stays small.
+--inputs N --span V: N inputs over +-V in place of eight over +-0.8 V. The
+R1 benches convert the four middle inputs of the eight (+-115 and +-344 mV):
+the zero crossing of a line through them is as exact as through all eight
+(each code is read to the same half LSB, and the mean input is 0 V in both),
+in 4 conversions less.
 """
 
 import argparse
@@ -156,10 +161,12 @@ def main():
     parser = argparse.ArgumentParser(description="whole-ADC bench (run through signoff)")
     parser.add_argument("--vos-mv", type=float, default=None,
                         help="extra offset in series with the comparator's main device on inp, mV")
+    parser.add_argument("--inputs", type=int, default=8, help="number of DC inputs")
+    parser.add_argument("--span", type=float, default=0.8, help="the inputs spread over +-span, V")
     args = parser.parse_args()
     env = environment()
     folder = Path(env["dir"])
-    vin = dcfit.dc_inputs()
+    vin = dcfit.dc_inputs(args.inputs, args.span)
     netlist = env["netlist"]
     if args.vos_mv is not None:
         try:

@@ -5,13 +5,15 @@ trim-node settling.
 One transient (the bench sequencer, compbench_seq.v, strobing every clock,
 input through 1 kohm onto 2.2 pF a side) finds Vos by binary search on the
 input at codes 64, 65, 63, 127, 126, 0 and 1, eight cycles (500 ns) after
-each code change, as the controller's trials wait. Codes 64, 127 and 0 each
-get one search over the whole span (+-32 mV at the centre, +-131 mV at the
-ends) down to a fine bracket, made alike (doc/notes/trim_step_centre.md);
-each neighbour's search starts where the search before ended. Brackets of
-32 uV at codes 63, 64 and 65, 128 uV at 0, 1, 126 and 127: the steps are read
-at the centre and at both ends, where the nulling pair's drive is largest
-(design review T2).
+each code change, as the controller's trials wait. A coarse search first
+finds where Vos(64), Vos(127) and Vos(0) lie; every figure then comes from a
+fine search that starts where the search before ended, so that the two codes
+of each step are searched alike: the offset depends on the decisions before
+it by a few tenths of a mV (a fine search after a wide one read Vos(64)
+0.33 mV off, a 1.008 mV step at tt: doc/notes/trim_step_centre.md). Brackets
+of 64 uV. The steps are read at the centre (63-64, the crossbar's swap, and
+64-65) and at both ends (0-1, 126-127), where the nulling pair's drive is
+largest (design review T2).
 Vos = -(v(inp) - v(inn) at the flip), so Vos > 0 says 1 at zero input.
 Printed:
   vos0_mv, vos1_mv, vos63_mv, vos64_mv, vos65_mv, vos126_mv, vos127_mv
@@ -57,13 +59,16 @@ BENCH = "trim_range"
 # code, search command (S: from x0 = 0; R: from where the last search ended)
 PLAN = [
     "A 0", "C 1", "W 2",
-    "S 64 0 16384 11 1",                 # +-32 mV down to a 32 uV bracket
-    "T 65", "W 8", "R 65 0 1024 7 1",    # +-2 mV about Vos(64), 32 uV
-    "T 63", "W 8", "R 63 -1400 1024 7 1",  # +-2 mV about Vos(65) + 2 steps, 32 uV
-    "T 127", "W 8", "S 127 0 65536 11 1",  # +-131 mV down to a 128 uV bracket
-    "T 126", "W 8", "R 126 0 1024 5 1",  # +-2 mV about Vos(127), 128 uV
-    "T 0", "W 8", "S 0 0 65536 11 1",    # the same at the other end
-    "T 1", "W 8", "R 1 0 1024 5 1",
+    "S 164 0 4096 4 1",                  # +-8 mV, 512 uV: where Vos(64) lies
+    "R 64 0 1024 6 1",                   # +-2 mV about it, 64 uV, as at 65 and 63
+    "T 65", "W 8", "R 65 0 1024 6 1",    # +-2 mV about Vos(64), 64 uV
+    "T 63", "W 8", "R 63 0 2048 7 1",    # +-4 mV about Vos(65), 64 uV
+    "T 127", "W 8", "S 227 0 32768 7 1",  # +-64 mV, 1 mV: where Vos(127) lies
+    "R 127 0 1024 6 1",                  # +-2 mV about it, 64 uV
+    "T 126", "W 8", "R 126 0 1024 6 1",  # +-2 mV about Vos(127), 64 uV
+    "T 0", "W 8", "S 200 0 32768 7 1",   # the same at the other end
+    "R 0 0 1024 6 1",
+    "T 1", "W 8", "R 1 0 1024 6 1",
 ]
 CODES = (0, 1, 63, 64, 65, 126, 127)
 POWERUP_WAIT_NS = 48 * 62.5

@@ -55,3 +55,34 @@ NOR(clk, NOT en) stays low as it would with the clock running) and uses
 the shorter frames. The whole-ADC bench keeps the controller's real clock.
 The one-to-three-minute budget is still not met (about 4.7 minutes of a
 loaded thread a sample): comp_bench_cpu_time stays in signoff/pending.
+
+## With the sign-magnitude trim DAC
+
+The cell now has 549 MOS of its own and 36 kit cells (the two 6-bit trees
+and the crossbar are 260 MOS, against 1,016 in the two 7-bit trees).
+
+Seen (user CPU from `time`, this machine, other runs beside them, so upper
+figures):
+- `signoff sim signoff/lagaz.toml trim_range --corner tt` (commit 3eb1f11's
+  cell, the first cut's 53 strobes): 6.5 min, against 9.5 before.
+- One trim_search sample at tt, its deck run by hand with `rusage`: 302 s,
+  16,575 time points (4,072 rejected), 54,090 iterations, 4.3 ms an
+  iteration of which 233 s loading the devices and 49 s factoring.
+- Two trim_search samples at tt in one `signoff sim` (-j 2): 9.7 min.
+
+Attempts at the per-bench targets (trim_search <= 3 min a sample,
+trim_range and trim_drift <= 4 min), each kept:
+1. The circuit: the sign-magnitude trim DAC halves the cell's MOS; a
+   strobe costs about 0.6 of what it did.
+2. Shorter input-side searches where resolution allows: trim_search's raw
+   offset with 7 strobes (1 mV bracket, for the datasheet's histogram)
+   instead of 9; trim_range's coarse searches 4 and 7 strobes and its fine
+   ones 6 (64 uV brackets, the step limit being 1 mV) instead of 32 uV.
+3. Fewer simulated inputs in the whole-ADC R1 benches (four around zero).
+Not kept: a single long search in place of coarse-and-fine (fewer strobes,
+but a figure from a wide search differs from one from a narrow search:
+doc/notes/trim_step_centre.md); reltol 1e-3 or truncation tolerance 7 and
+KLU (before: doc/notes/comp_timestep_offset.md, doc/notes/comp_op_klu.md).
+trim_range now also reads the end steps and the code-step settling (design
+review T2, F1): 61 strobes, about 9 to 10 min a corner with other runs
+beside it. The targets stay open in signoff/pending with these figures.

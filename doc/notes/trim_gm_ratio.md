@@ -72,3 +72,34 @@ density weighted by |sinc(pi f tint)|^2 of the integration, 1 kHz to
 (0.325 mV): there gm/Id is lowest (8.7) and the integration shortest
 (tint 0.44 ns). The integration capacitance (9 um MIM a side) is the knob;
 it costs power (2 C VDD a strobe).
+
+## Re-measured with the sign-magnitude trim DAC and a tail for each pair
+
+The trim voltages are those of the first cut (`trim_p` = tap[k], `trim_n` =
+tap[127-k], now built from two 6-bit trees and a crossbar: a DC run of the
+netlist read `trim_p` - `trim_n` = (2k - 127) x 0.5045 mV at tt for codes
+0, 1, 31, 32, 62 to 65, 95, 96, 126 and 127). The main pair's tail is
+1.2 um and the nulling pair's 0.84 um (ratio 0.70, the pairs' widths
+5.6/8), so each pair's current is set by its own tail and r no longer
+follows the input's common mode (design review T5).
+
+Run: `signoff sim signoff/lagaz.toml trim_range --corner
+tt,ss_cold,ss_hot,ff_hot -j 4` on commit 4754b2f. Steps are read at the
+centre (63-64, across the crossbar's swap; 64-65) and at the ends (0-1,
+126-127), each pair of codes searched alike with 64 uV brackets.
+
+| corner | gmid_main | gm_ratio r | delta_mv | range_mv | steps 63-64, 64-65 | steps 0-1, 126-127 | noise_mv | settle_max_ns |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11.79 | 0.688 | 0.5045 | 42.30 | 0.704, 0.672 | 0.672, 0.672 | 0.237 | 49 |
+| ss_cold | 16.84 | 0.684 | 0.5008 | 40.83 | 0.704, 0.672 | 0.224, 0.224 | 0.192 | 291 |
+| ss_hot | 10.97 | 0.691 | 0.4720 | 39.74 | 0.704, 0.608 | 0.672, 0.672 | 0.282 | 69 |
+| ff_hot | 8.66 | 0.698 | 0.5002 | 42.82 | 0.704, 0.672 | 0.672, 0.672 | 0.303 | 25 |
+
+Every corner meets range >= 35 mV (the target; the limit is 25) and step
+<= 0.75 mV (the target; the limit is 1). The centre is symmetric about the
+swap: Vos(63) = +0.352 and Vos(64) = -0.352 mV at every corner. At ss_cold
+the end steps shrink to 0.224 mV: at -40 C the nulling pair is in weak
+inversion, whose large-signal slope at 64 mV of drive is sech^2(64 mV /
+(2 n kT/q)), about 0.37 with n = 1.3, against 0.76 for the tanh of gm/Id
+16.8; the range (40.8 mV) still covers the target. The .noise estimate
+misses the 0.3 mV budget by 1 % at ff_hot (0.303 mV), as in the first cut.

@@ -19,3 +19,16 @@ search of +-2 mV from there measures it as Vos(65) and Vos(63) are measured;
 the waits after code changes are eight cycles, as the controller's trials
 wait. `signoff sim signoff/lagaz.toml trim_range --corner tt,ss_hot`: steps
 0.672 and 0.688 mV at tt, 0.656 and 0.672 mV at ss_hot.
+
+Again, with the sign-magnitude trim DAC: to save strobes, one commit
+measured Vos(64) with a single search of 11 steps from +-32 mV, and Vos(0)
+and Vos(127) each with one search of 11 steps from +-131 mV, their
+neighbours with short searches from there. `signoff sim signoff/lagaz.toml
+trim_range --corner tt,ss_cold,ss_hot,ff_hot` (commit 3eb1f11 with that
+plan) read Vos(63), Vos(64), Vos(65) = +0.328, +0.016, -0.992 mV at tt
+(steps 0.312 and 1.008 mV: trim_step missed) and an end step of 0.064 mV at
+ss_cold, where the centre steps were 0.66 and 0.69 mV. Same cause: a figure
+from a wide search against one from a narrow search. Fix (commit 4754b2f):
+every figure comes from a fine search that starts where the one before
+ended, after a short coarse search that only positions it (4 steps at the
+centre, 7 at each end), so the two codes of every step are searched alike.

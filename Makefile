@@ -44,3 +44,22 @@ test-sar: build/lagaz_sar.vvp
 	iverilog -g2012 -Wall -s sar_tb -o build/sar_tb.vvp rtl/lagaz_sar.sv tests/sar_tb.sv
 	vvp -n build/sar_tb.vvp
 	$(PYTHON) -m pytest -q tests/test_sar_cosim.py
+
+# The drawn comparator core: one KLayout script, from the kit's PCells and standard
+# cells. It checks its size table against the netlist. A few seconds, so part of build.
+.PHONY: layout
+build: layout
+layout: build/gds/lagaz_comp.gds
+build/gds/lagaz_comp.gds: layout/lagaz_comp.py build/xschem/lagaz_comp.spice
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lagaz_comp.py
+
+# Outside `make`, `make test` and CI, each run once by hand on 3 threads.
+# crossings: the corners outside the locked four (hours); writes doc/crossings.md.
+# history: the comparator's residual offset after four histories of its code, 3 samples at tt.
+.PHONY: crossings history
+crossings: netlists
+	$(PYTHON) benches/crossings.py -j 3
+
+history: netlists
+	signoff sim benches/trim_history.toml trim_history --corner tt --samples 3 -j 3 --out build/history

@@ -1,12 +1,15 @@
 Design review
 =============
 
-The plan of Lagaz was reviewed before design work by reviewers who had no
-part in it, working concrete cases through it by hand (first round, findings
-D1 to D11), and read again later (second round, cases R1 to R3). The plan
-was fixed for each finding; no limit was eased. This table keeps the result:
+The architecture of Lagaz was reviewed before design work by reviewers who
+had no part in it, working concrete cases through it by hand (first round,
+findings D1 to D11), and read again later (second round, cases R1 to R3).
+The first cut was then reviewed on its netlists, benches and runs (F1 to
+F8), and the change of the trim DAC to sign and magnitude with a tail for
+each pair in two more rounds (T1 to T5, U1 to U5). The architecture was
+fixed for each finding; no limit was eased. This table keeps the result:
 the failing case, its severity, the fix, and the test or run that covers it
-now. "Not covered yet" names the part of the work that will cover it.
+now. "Not covered yet" says why.
 
 Runs named here are signoff runs of ``signoff/lagaz.toml``: ``signoff sim``
 of one bench at one corner while designing, and the whole ``signoff run``
@@ -38,8 +41,8 @@ that CI makes.
      - A full-scale input is the converter's own full scale; the sndr bench
        drives -0.09 dB of it.
      - Bench ``adc`` prints ``fs_v`` (the converter's own full scale from
-       the fitted line). The sndr bench is not built yet (the model's
-       issue).
+       the fitted line). Not covered yet: the model and its sndr bench are
+       not built.
    * - D3
      - The trim range is capped by the nulling pair's large-signal limit,
        r*2/(gm/Id)_main: 13-27 mV with r = 1/4 at ss_cold.
@@ -68,8 +71,10 @@ that CI makes.
      - Signs fixed at the netlist (tap[0] at the GND end, ``trim_p`` =
        tap[k], the ``trim_p`` nulling device shares its drain with the
        ``inn`` main device); trim_range is signed.
-     - Row trim_range (signed) at every corner. The planted fault with the
-       trim gates swapped is not built yet (the faults' issue).
+     - Row trim_range (signed) at every corner. Planted fault
+       ``trim_gates_swapped`` (``tests/faults/trim_gates_swapped.patch``:
+       the nulling pair's gates exchanged in ``lagaz_comp``) must fail
+       spec:trim_range; signoff's faults check runs it in CI.
    * - D6
      - ``smp`` during calibration not given: with ``smp`` = 1 the inputs
        overpower the vcm tap and the search ends at code 0.
@@ -83,8 +88,9 @@ that CI makes.
        stored correction is about 22 % short at ss_cold.
      - degrades margin
      - Keep the tap; the datasheet gives the common-mode range.
-     - Not covered yet: residual runs at 0.57 and 0.63 V belong to the
-       crossings run before the corners close (next issue).
+     - Crossings (``make crossings``, outside CI): trim_search and
+       trim_range at ss_cold with the input common mode at 0.57 and 0.63 V;
+       results in doc/crossings.md (see T5).
    * - D8
      - At track start the top plate returns to the previous sample while the
        bootstrapped gate rises: Vgd about 2.09 V at 1.32 V.
@@ -124,7 +130,8 @@ that CI makes.
      - cosmetic for the gate, misleading in the datasheet
      - The row's scope is the transistors; the controller's power from
        OpenROAD is printed apart.
-     - Not covered yet: the flow bench (the flow's issue).
+     - Not covered yet: the OpenROAD flow bench of the controller is not
+       built.
    * - R1
      - No whole-ADC run has an offset to trim, so a broken calibration path
        (trim bus wired in reverse at the top, or stuck at 64) passes every
@@ -171,3 +178,162 @@ that CI makes.
        and calibrates with the first input present; ``trim_range`` prints
        ``vcm_tau_ns`` and the settling of vcm and the trim nodes at each
        corner.
+   * - F1
+     - No bench measured how fast ``trim_p`` - ``trim_n`` settles after a
+       code change; the trial strobes 437 ns after it.
+     - breaks residual_offset near a trial's threshold
+     - Measured, and the tree sized for it: levels 1 and 2 at 0.6/3 um
+       (1.5 um left 416 ns at ss_cold, doc/notes/comp_trim_settle.md).
+     - Bench ``trim_range`` runs the code steps 64-32-64-96-64, 64-63-64
+       (the crossbar's swap) and 64-65 with az = 1 and the clock held, and
+       prints each from the code's change at the pins to a quarter step;
+       project row ``trim_settle`` (at most 437 ns, every corner) holds the
+       worst. ``signoff sim signoff/lagaz.toml trim_range --corner tt,ss_cold,ss_hot,ff_hot`` on commit 4754b2f: worst 49 ns at tt, 291 ns at ss_cold (64 to 96), 69 ns at ss_hot, 25 ns at ff_hot.
+   * - F2
+     - Two 7-bit T-gate trees were 1,016 of the comparator's 1,183 MOS and
+       90 % of its iteration cost; CI took 85 of its 120 minutes.
+     - breaks landing
+     - The sign-magnitude trim DAC (two 6-bit trees and a crossbar, 260
+       MOS); benches that simulate no idle time (clock held while en = 0,
+       mismatch samples from the operating point at code 64, shorter
+       input-side searches, four inputs in the R1 benches).
+     - The README's CPU table (``signoff sim`` runs) and CI's time.
+       Not met: the per-bench targets and CI's budget stand in
+       signoff/pending (adc_cpu_time, comp_bench_cpu_time, ci_cpu_budget)
+       with their figures; the attempts are in doc/notes/comp_cpu_time.md.
+   * - F3
+     - ``lagaz_boot.sch``, ``lagaz_cdac.sch`` and ``lagaz_adc.sch`` were
+       written by scripts.
+     - degrades the product's form
+     - The schematics are the sources, edited as schematics with xschem's
+       vector instance names; the writers are gone.
+     - The tree itself. Netlisted before and after, device by device: the
+       three netlists were equal (instances, nodes, parameters).
+   * - F4
+     - Project files spoke of an issue, a lead and a plan.
+     - degrades the product's form
+     - The project's own terms; its documents cited by title and section.
+     - The tree itself (a search of the tracked files for those words).
+   * - F5
+     - The R1 benches found the comparator's main device by the line
+       ``XM1 fn inp``, which an extracted netlist does not have.
+     - breaks r1_zero_pos, r1_zero_neg after layout
+     - The offset hook finds every MOS of ``lagaz_comp`` with gate ``inp``
+       and drain or source ``fn``, under any name
+       (``benches/compbench.py``).
+     - ``tests/test_comp_bench.py`` (renamed, finger-split devices; a
+       netlist without the device fails); rows r1_zero_pos and
+       r1_zero_neg on the schematic. Not covered yet on the extracted
+       core: the core's layout is not signed off.
+   * - F6
+     - ``benches/comp_tdec.sp`` included the kit's standard cells by an
+       absolute path.
+     - breaks decision_time on another machine
+     - The deck places the kit's buffers by name and signoff supplies
+       their netlists, as for the command benches.
+     - ``signoff sim signoff/lagaz.toml comp_tdec --corner tt`` with the kit
+       under ``/opt/pdk`` and under another PDK_ROOT (a link): tdec_ns 1.24
+       in both, the second deck naming no ``/opt/pdk`` path.
+   * - F7
+     - The RTL opened with a long summary and cited review numbers.
+     - cosmetic
+     - One sentence at the top; sequences in the architecture.
+     - The tree itself.
+   * - F8
+     - The comparator's offset depends on the history of its strobes by up
+       to about 1 mV between runs of one sample, unexplained.
+     - degrades residual_offset's margin
+     - Explain it by runs or bound it by one, on the schematic and on the
+       extracted core.
+     - Not covered yet on the extracted core. On the schematic:
+       ``make history`` (benches/trim_history.py, outside CI) measures the
+       residual at the first strobe of frames after four histories of the
+       same code for 3 samples at tt. Meanwhile trim_range searches the two
+       codes of every step alike so that the effect cannot bias a step
+       (doc/notes/trim_step_centre.md), and trim_search reports the worse of
+       the first strobe and the train. Open in signoff/pending.
+   * - T1
+     - ``trim_p`` behind a tree and ``trim_n`` on a stiff tap: the strobe's
+       common-mode kick recovers at two rates and becomes differential.
+     - breaks residual_offset in use
+     - Both trim nodes behind matched seven-T-gate paths (two tree levels
+       of 0.6/3 um, four of 1/5 um and one crossbar T-gate) with 300 fF
+       each.
+     - Bench ``trim_search`` reports the worse of the first strobe of a
+       frame and the nine that follow one a clock (row residual_offset,
+       10 samples at each corner).
+   * - T2
+     - Driving one nulling gate alone moves the pair's common mode with the
+       code; the step near code 127 grows.
+     - breaks trim_range margin and trim_step
+     - The complementary drive stays: ``trim_p`` = tap[k], ``trim_n`` =
+       tap[127-k]; a DC run of the netlist over codes 0, 1, 31, 32, 62 to
+       65, 95, 96, 126 and 127 read ``trim_p`` - ``trim_n`` = (2k - 127)
+       x 0.5045 mV and ``trim_p`` = tap[k] at tt (scratch deck).
+     - ``trim_range`` reads the steps at codes 0-1 and 126-127 as well as
+       63-64 and 64-65 (row trim_step). The run of F1: end steps 0.672 mV at tt, ss_hot and ff_hot and 0.224 mV at ss_cold, centre steps 0.608 to 0.704 mV.
+   * - T3
+     - ``vcm`` and ``trim_n`` on one tap: the az switches' charge leaves
+       ``trim_n`` off at the calibration strobe.
+     - breaks residual_offset
+     - ``vcm`` is a node of its own, the middle of the split centre
+       segment; no trim gate reaches it.
+     - Bench ``trim_search`` at every corner (row residual_offset).
+   * - T4
+     - PMOS-only switches near threshold at ss_cold settle a 32-code move
+       too slowly.
+     - breaks residual_offset at ss_cold
+     - T-gates kept.
+     - Row ``trim_settle`` at ss_cold (see F1).
+   * - T5
+     - Main and nulling pairs on one tail: the correction's scale follows
+       the input's common mode, 1.33 to 1.65 times too strong at 0.57 V at
+       ss_cold.
+     - breaks residual_offset off the nominal common mode
+     - Each pair on a clocked tail of its own (main 1.2 um, nulling
+       0.84 um: the pairs' width ratio 0.70).
+     - Crossings at ss_cold with the input common mode at 0.57 and
+       0.63 V (doc/crossings.md, ``make crossings`` on commit 4754b2f):
+       trim_search's residual over 10 samples 0.18 to 1.47 mV at 0.57 V and
+       0.06 to 1.30 mV at 0.63 V (raw offsets -7.7 to +14.8 mV), against
+       0.08 to 0.32 mV for two samples at 0.6 V at tt: met, with a margin
+       of 0.03 mV at 0.57 V. The residual grows with the raw offset, about
+       10 % of it at 0.57 V: the separate tails hold r, but the main pair's
+       own offset moves with its common mode; not reduced further.
+   * - U1
+     - Calibrating at the sampled common mode corrects the code's scale but
+       not r: the step grows at 0.57 V and the range falls at 0.63 V.
+     - breaks trim_step, trim_range margin off 0.6 V
+     - Separate ratioed tails (T5's fix).
+     - As T5: trim_range at 0.57 and 0.63 V among the crossings.
+   * - U2
+     - In a strobe train the trim nodes sit above their rested level, which
+       the lone calibration strobe never sees.
+     - degrades residual_offset for large raw offsets
+     - Separate tails; trim_search reports the worse of the first strobe
+       and the train.
+     - Bench ``trim_search`` (40 samples); R1 benches ``adc_vos_pos`` and
+       ``adc_vos_neg`` with 12 mV of raw offset.
+   * - U3
+     - Trials that track the inputs would void the logic bench's check of
+       ``smp`` = 0 and trim_search's meaning.
+     - breaks the benches' meaning
+     - The calibration stays at vcm with ``smp`` = 0.
+     - ``tests/sar_tb.sv`` (``smp`` = 0 through calibration); bench
+       ``trim_search``.
+   * - U4
+     - 3 min a trim_search sample does not follow from the device count
+       (about 4.5 min by proportion).
+     - breaks the CPU budget
+     - Mismatch samples from the operating point at code 64, shorter
+       input-side searches, no idle cycles simulated; CI's 360 CPU-minutes
+       bind.
+     - As F2.
+   * - U5
+     - Trials that sample the inputs would make the calibration depend on
+       the input at power-up.
+     - breaks offset removal at every power-up
+     - The calibration at vcm with the inputs disconnected.
+     - Bench ``adc`` calibrates with its first input present (rows dc_fit,
+       dc_fit_typ); ``trim_search`` calibrates with the inputs floating on
+       their top plates.

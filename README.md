@@ -13,13 +13,18 @@ It converts +-0.9 V differential around 0.6 V against a 0.9 V reference,
 from 1.08 to 1.32 V and -40 to 125 C, with a 16 MHz clock (16 clocks a
 sample). Inputs are sampled by bootstrapped NMOS top-plate switches onto a
 split-MSB array of 1024 `cap_cmim` units a side, whose bottom plates swing
-between ground and the reference; the comparator is a double-tail dynamic
-comparator with main and nulling pairs on one tail, an SR latch, and an
-rppd string with two 7-bit T-gate trees as the trim DAC. One SystemVerilog
-controller runs the conversion, and at start-up reuses its SAR register for
-the offset search.
+between ground and the reference. The comparator is a double-tail dynamic
+comparator whose first stage carries a nulling pair beside the main pair,
+each pair on a clocked tail of its own in the pairs' width ratio (so the
+correction's scale does not follow the input's common mode), then an SR
+latch. Its trim DAC is an rppd string with a 128-tap window, built as sign
+and magnitude: two 6-bit T-gate trees (upper and lower half of the window)
+and a crossbar, giving `trim_p` = tap[k] and `trim_n` = tap[127-k]. One
+SystemVerilog controller runs the conversion, and at start-up reuses its
+SAR register for the offset search.
 
-This is a first cut on transistors (schematics, not yet drawn); see the
+The comparator core is drawn (one KLayout script, clean under the kit's
+DRC and matched by LVS); the rest is schematics on transistors. See the
 table for what is met and what is still open.
 
 ## Block diagram
@@ -31,24 +36,24 @@ table for what is met and what is still open.
  vinp ──[lagaz_boot]── topp ─┬─[lagaz_cdac P: dn=hi up=lo]│  (each through a kit buffer)
                              │                            │
                              ├──► inp ┌───────────────────┴────────────────┐
-                             │        │ lagaz_comp                          │
- vinn ──[lagaz_boot]── topn ─┼──► inn │  double-tail comparator, main and   │── outp ─[kit buffer]─► cmp
-                             │        │  nulling pairs on one tail, NOR SR  │
-                             │        │  latch; rppd string, two 7-bit      │
-                             │        │  trees -> trim_p/trim_n; vcm tap;   │
-                             │        │  az switches inp/inn -> vcm         │
+                             │        │ lagaz_comp (drawn core)             │
+ vinn ──[lagaz_boot]── topn ─┼──► inn │  double-tail comparator: main and   │── outp ─[kit buffer]─► cmp
+                             │        │  nulling pairs, a tail each; NOR SR │
+                             │        │  latch; rppd string, two 6-bit      │
+                             │        │  trees + crossbar -> trim_p/trim_n; │
+                             │        │  vcm tap; az switches inp/inn->vcm  │
                              │        └─────────────────────────────────────┘
                              └─[lagaz_cdac N: dn=lo up=hi]
  vref ── 20 pF on chip (behind 4.6 ohm of damping)
 ```
 
-Sources: `xschem/` (one schematic and symbol a block; `lagaz_adc.sch` is
-the top, written from the table in `xschem/mk_lagaz_adc.py`, and
-`lagaz_boot.sch` and `lagaz_cdac.sch` are written by the scripts in
-`xschem/gen/`, with their symbols; the schematics say so), `rtl/` (the
-controller, its d_cosim wrapper), `benches/` (ngspice decks and command
-benches), `model/` (measurement code), `signoff/` (configuration, the
-locked limits, the pending list), `tests/`, `doc/` (design review, notes).
+Sources: `xschem/` (one schematic and symbol a block, edited as
+schematics; `lagaz_adc.sch` is the top), `rtl/` (the controller, its
+d_cosim wrapper), `layout/` (the comparator core's KLayout script and the
+script of its picture, doc/lagaz_comp_layout.png), `benches/` (ngspice
+decks and command benches), `model/` (measurement code), `signoff/`
+(configurations, the locked limits, the pending list), `tests/` (tests,
+planted faults), `doc/` (design review, notes, crossings).
 
 ## Results
 
@@ -125,15 +130,20 @@ and the comparator benches over their one to three: both stand open in
 ## On a fresh machine
 
 The project needs the tools of this machine: ngspice 45 (with XSPICE and
-its `ivlng` d_cosim library), xschem, Icarus Verilog, Python 3 with NumPy
-and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and
-`signoff`, the sign-off command, which judges every figure against the
-specification's locked limits. Only `SIGNOFF PASS` on the last line of
-`signoff run` is signed off; `SIGNOFF OPEN` means that all that failed is
-on `signoff/pending`.
+its `ivlng` d_cosim library), xschem, KLayout, Magic and Netgen, Icarus
+Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 kit under
+`$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command,
+which judges every figure against the specification's locked limits and
+makes the DRC, LVS and extraction of the drawn core. Only `SIGNOFF PASS` on
+the last line of `signoff run` is signed off; `SIGNOFF OPEN` means that all
+that failed is on `signoff/pending`.
 
-    make         # netlists, the controller's Icarus image, then the whole ADC at tt: prints its codes
+    make         # netlists, the core's GDS, the controller's Icarus image, then the whole ADC at tt: prints its codes
     make test    # the tests: measurement code (pytest) and the controller's Icarus bench
 
 CI (`.ci/run`) builds everything from source, runs `make test`, then
-`signoff run signoff/lagaz.toml` whole, and prints `signoff/pending`.
+`signoff run` whole on `signoff/lagaz.toml` and `signoff/lagaz_comp.toml`,
+and prints `signoff/pending`. Outside CI, each run once by hand:
+`make crossings` (the corners outside the locked four; writes
+doc/crossings.md) and `make history` (the comparator's offset after
+different histories of its code).

@@ -86,3 +86,24 @@ KLU (before: doc/notes/comp_timestep_offset.md, doc/notes/comp_op_klu.md).
 trim_range now also reads the end steps and the code-step settling (design
 review T2, F1): 61 strobes, about 9 to 10 min a corner with other runs
 beside it. The targets stay open in signoff/pending with these figures.
+
+## The planted fault's rerun, and the extracted core
+
+Seen: `signoff run signoff/lagaz.toml --only faults -j 4` (commit 4754b2f,
+with eight to nine other simulations on the machine): the faulted copy
+failed trim_range at all four corners (range -43.5 to -40.4 mV: caught),
+but the clean rerun of the same row did not finish within signoff's 60
+minutes and the check ended in a time-out (241 CPU-minutes for the whole
+command). Fix: `patience = 2` in signoff/lagaz.toml doubles every tool's
+time-out; the loaded machine is the cause, not a fault of the bench.
+
+Seen: one trim_search sample at tt on the extracted core (`parasitics =
+"c"`, 7,501 capacitors, 786 devices; a probe configuration in build/) had
+not finished after 23 minutes of CPU, against about 5 on the schematic
+with the same load; comp_tdec takes 3.7 min a corner extracted against
+38 s on the schematic (`signoff sim signoff/lagaz_comp.toml comp_tdec`).
+At that rate the 40 residual_offset samples alone would take more than
+900 CPU-minutes, against CI's 360. So signoff/lagaz.toml still simulates
+lagaz_comp's schematic; the drawn core is signed off by
+signoff/lagaz_comp.toml (DRC, LVS, decision_time extracted). Open in
+signoff/pending.

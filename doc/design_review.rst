@@ -210,7 +210,7 @@ that CI makes.
      - The tree itself. Netlisted before and after, device by device: the
        three netlists were equal (instances, nodes, parameters).
    * - F4
-     - Project files spoke of an issue, a lead and a plan.
+     - Project files named the task tracker and the steering documents instead of speaking in the project's own terms.
      - degrades the product's form
      - The project's own terms; its documents cited by title and section.
      - The tree itself (a search of the tracked files for those words).

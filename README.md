@@ -106,7 +106,7 @@ and 974; the fitted line gives a full scale of +-0.886 V (gain error
 With +12 and -12 mV of raw comparator offset added (second review case R1)
 the calibration ends on codes 82 and 46 and the transition stays within
 0.65 mV. The controller's own power (design review D11) is not in that
-figure and is not estimated yet (the flow's issue).
+figure and is not estimated yet (the controller's flow is not built).
 
 ## CPU time of the benches
 

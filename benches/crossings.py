@@ -312,7 +312,9 @@ def main_table(points, rows):
             if failures:
                 verdict = "FAIL at " + ", ".join(failures)
             elif judged_count:
-                verdict = f"met ({judged_count} of {judged_count})" if sampled else "met"
+                broken = sum(1 for p in chosen if p.fault)
+                verdict = (f"met ({judged_count} of {judged_count})" if sampled else "met") + (
+                    f"; FAIL: {broken} run{'s' * (broken > 1)} printed no figures (above)" if broken else "")
             elif any(r[4] for r in row_list):
                 verdict = "printed (stretch)"
             else:
@@ -392,7 +394,9 @@ def report():
         "## Verdicts",
         "",
         f"{len(points)} runs of a bench at a crossing (a mismatch sample is a run); "
-        f"{len(failed)} failed or lacked a row's figure."
+        f"{len(failed)} failed or lacked a row's figure"
+        + (": " + "; ".join(f"{p.bench} at {p.corner}" + (f" sample {p.sample}" if p.sample else "") for p in failed) if failed else "")
+        + "."
         + (" Runs missing or unfinished: " + "; ".join(problems) + "." if problems else ""),
         "",
         "A row's limit is shown, and judged, at every crossing, whatever corners the row itself names. "

@@ -245,13 +245,20 @@ that CI makes.
      - degrades residual_offset's margin
      - Explain it by runs or bound it by one, on the schematic and on the
        extracted core.
-     - Not covered yet on the extracted core. On the schematic:
-       ``make history`` (benches/trim_history.py, outside CI) measures the
-       residual at the first strobe of frames after four histories of the
-       same code for 3 samples at tt. Meanwhile trim_range searches the two
-       codes of every step alike so that the effect cannot bias a step
-       (doc/notes/trim_step_centre.md), and trim_search reports the worse of
-       the first strobe and the train. Open in signoff/pending.
+     - On the schematic: ``make history`` (benches/trim_history.py,
+       outside CI, commit 8704b9a) reads the residual at the first strobe
+       of frames and at the strobe train after four histories of the same
+       code (trim_search's own sequence; the code held from the operating
+       point; 32 strobes at +400 mV first; at -400 mV first). Samples 1 and
+       3 at tt: all four histories read the same (+0.320/+0.272 mV and
+       +0.320/+0.336 mV), a spread under the 0.13 mV that the brackets
+       resolve; sample 2 stopped with "timestep too small" in one history.
+       The up to 1 mV of the first cut is not reproduced on this
+       comparator; the 0.33 mV between a wide and a narrow search
+       (doc/notes/trim_step_centre.md) is, and trim_range searches each
+       step's two codes alike. Not covered yet: the extracted core, and
+       samples with large raw offsets (these had -0.5 to +1.5 mV); open in
+       signoff/pending.
    * - T1
      - ``trim_p`` behind a tree and ``trim_n`` on a stiff tap: the strobe's
        common-mode kick recovers at two rates and becomes differential.
@@ -295,11 +302,15 @@ that CI makes.
      - Crossings at ss_cold with the input common mode at 0.57 and
        0.63 V (doc/crossings.md, ``make crossings`` on commit 4754b2f):
        trim_search's residual over 10 samples 0.18 to 1.47 mV at 0.57 V and
-       0.06 to 1.30 mV at 0.63 V (raw offsets -7.7 to +14.8 mV), against
-       0.08 to 0.32 mV for two samples at 0.6 V at tt: met, with a margin
-       of 0.03 mV at 0.57 V. The residual grows with the raw offset, about
-       10 % of it at 0.57 V: the separate tails hold r, but the main pair's
-       own offset moves with its common mode; not reduced further.
+       0.06 to 1.30 mV at 0.63 V (raw offsets -7.7 to +14.8 mV), met, with
+       a margin of 0.03 mV at 0.57 V; trim_range (the same samples) 46.1 to
+       49.3 mV and steps up to 0.86 mV at 0.57 V, 35.4 to 38.0 mV and
+       steps up to 0.70 mV at 0.63 V. The separate tails hold the nulling
+       pair's current, but r = gm_null/gm_main still moves (0.75 to 0.84 at
+       0.57 V, 0.58 to 0.65 at 0.63 V, 0.68 at 0.6 V) because the main
+       pair's gm follows its own common mode: the residual's sign flips
+       between the two, as a wrong scale of the correction does
+       (doc/notes/comp_common_mode.md).
    * - U1
      - Calibrating at the sampled common mode corrects the code's scale but
        not r: the step grows at 0.57 V and the range falls at 0.63 V.

@@ -33,3 +33,17 @@ the code until their first change (doc/notes/comp_bench_sequencer.md, item
 5), so the raw-offset search and the first cycles of the calibration ran at
 code 0. With that fixed, samples 1 and 2 at tt read first/later strobes of
 0.320/0.336 and 0.704/0.656 mV (trim_search with the frames of command Q).
+
+With the sign-magnitude trim DAC and separate tails: `make history`
+(benches/trim_history.py, `signoff sim benches/trim_history.toml
+trim_history --corner tt --samples 3`, commit 8704b9a) measured, for each
+sample, the residual at the first strobe of frames and at the strobe train
+after four histories of its calibrated code: trim_search's sequence; the
+code held from the operating point; 32 strobes at +400 mV first; 32 at
+-400 mV first. Sample 1 (code 63): +0.320 / +0.272 mV in all four; sample 3
+(code 66): +0.320 / +0.336 mV in all four: no spread that the 64 uV
+brackets resolve. Sample 2 stopped with "timestep too small" in its second
+history (the operating-point start). What remains seen is the difference
+between a figure from a wide search and one from a narrow one
+(doc/notes/trim_step_centre.md). Still open: samples with large raw
+offsets, and the extracted core.

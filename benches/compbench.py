@@ -194,7 +194,9 @@ Xln outn_b outn vdd 0 sg13g2_buf_1
 
 .control
 save v(outp) v(outn) v(xdut.vcm) v(xdut.trim_p) v(xdut.trim_n) v(inp) v(inn) i(vsup) i(vref_s) {save_extra}
-tran 0.5n {stop:.6e} 0 5n
+* Largest step 2 ns: after a 5 ns step the solver's step could collapse at
+* the next clock edge ("timestep too small", doc/notes/comp_timestep_edge.md).
+tran 0.5n {stop:.6e} 0 2n
 {control_extra}
 echo "BENCH_DONE"
 .endc

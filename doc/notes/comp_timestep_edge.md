@@ -1,0 +1,30 @@
+# Comparator benches stopped with "timestep too small" at a clock edge
+
+Seen: in the clean-clone `.ci/run` of commit 0a98996 three `trim_search`
+samples stopped with "Timestep too small", each at a clock edge: ff_hot
+sample 4 at 2.1125 us, ff_hot sample 6 at 550 ns and ss_hot sample 8 at
+362.5 ns. Their rows then had no value, and CI would have failed. The same
+decks had run to their ends before on a less loaded machine only by the
+accident of where the time points fell.
+
+Cause: the benches' transient ran with a largest step of 5 ns. While the
+clock is held (en = 0) and nothing moves, the solver grows its step to
+5 ns; the next edge of the kit buffers' outputs (0.2 ns at the source)
+then starts from a long step, and the step cut back from 5 ns to the
+edge's scale fell below ngspice's smallest step at a few of the samples'
+operating points.
+
+Fix: a largest step of 2 ns in the deck of every command bench of the
+comparator (`benches/compbench.py`). Hand runs of the stopped decks with
+1, 2, 2.5 and 4 ns all ran to their ends on ss_hot sample 8, and 2 ns on
+ff_hot sample 6; then `signoff sim signoff/lagaz.toml trim_search
+--corner ff_hot,ss_hot -j 8` ran all 20 samples to their ends, the three
+stopped ones included (ff_hot sample 4: residual 0.448 mV, code 66;
+ff_hot sample 6: 0.064 mV, code 69). The truncation tolerance and reltol
+stay as doc/notes/comp_timestep_offset.md fixes them.
+
+Cost: those 20 samples took 144 CPU-minutes (7.2 a sample) with eight
+runs on eight cores, where a sample at 5 ns took about 5 CPU-minutes with
+other runs beside it (rusage 302 s, doc/notes/comp_cpu_time.md): the
+benches' CPU time grows by about 45 %, against the budgets that stand open
+in signoff/pending.

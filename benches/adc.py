@@ -116,6 +116,9 @@ Xdut vinp vinn clk rst_n {' '.join(BITS)} dvalid cal_done vref vdd 0 lagaz_adc
 * minutes. The truncation tolerance stays at the 1 that XSPICE imposes: at 7
 * the run stopped with "timestep too small" at 11.75 us (CI run of commit
 * 6b40faf, tt).
+* The trim code is read at the end of the last whole conversion, not at the
+* run's last point, which may fall short of t_stop by rounding ("out of
+* interval" in the R1 benches' runs of commit b52d1ec).
 .control
 option reltol=1e-3
 save v(dvalid) {' '.join(f'v({b})' for b in BITS)} v(cal_done) {trims} v(vdd_s) v(vref_s) i(vsup) i(vref_s)
@@ -125,7 +128,7 @@ let p_vdd = -v(vdd_s)*i(vsup)
 let p_vref = -v(vref_s)*i(vref_s)
 meas tran e_vdd integ p_vdd from={t_from:.6e} to={t_to:.6e}
 meas tran e_vref integ p_vref from={t_from:.6e} to={t_to:.6e}
-{chr(10).join(f'meas tran trim{k} find v(xdut.t{k}) at={t_stop:.6e}' for k in range(6, -1, -1))}
+{chr(10).join(f'meas tran trim{k} find v(xdut.t{k}) at={t_to:.6e}' for k in range(6, -1, -1))}
 set wr_singlescale
 wrdata words.txt {probes}
 echo "adc_stop = {t_stop:.6e}"

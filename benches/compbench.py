@@ -374,19 +374,17 @@ echo "BENCH_DONE"
 """
 
 
-def powerup_deck(env, stop=4e-6, ramp=100e-9, code=64):
-    """Power-up with the clock stopped: VREF from 0 V (ramp, through 1 ohm and
-    1 nH), az=1, code fixed, both inputs on their 2.2 pF top plates and
-    nothing else, everything at 0 V to start (VREF, vcm, top plates). Writes
-    vcm, trim_p and trim_n (powerup.txt)."""
-    vdd, vref = float(env["vdd"]), float(env["vref"])
+def _held_clock(env, vref_source):
+    """Includes, supply, VREF (source `vref_source` through 1 ohm and 1 nH)
+    and the clock held high, en = 0 and az = 1, each through a kit buffer:
+    the comparator resting as in the calibration's trial cycles."""
+    vdd = float(env["vdd"])
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
-    return f"""* lagaz_comp power-up: vcm and trim settling at {env['corner']}
-.include "{env['header']}"
+    return f""".include "{env['header']}"
 .include "{env['netlist']}"
 .include "{stdcells}"
 Vsup vdd 0 DC {vdd}
-Vref_s vref_s 0 PWL(0 0 {ramp:.6e} {vref})
+Vref_s vref_s 0 {vref_source}
 Rref vref_s vref_l 1
 Lref vref_l vref 1n
 Vclk_s clk_s 0 DC {vdd}
@@ -394,7 +392,17 @@ Xbclk clk clk_s vdd 0 sg13g2_buf_1
 Ven_s en_s 0 DC 0
 Xben en en_s vdd 0 sg13g2_buf_1
 Vaz_s az_s 0 DC {vdd}
-Xbaz az az_s vdd 0 sg13g2_buf_1
+Xbaz az az_s vdd 0 sg13g2_buf_1"""
+
+
+def powerup_deck(env, stop=4e-6, ramp=100e-9, code=64):
+    """Power-up with the clock stopped: VREF from 0 V (ramp, through 1 ohm and
+    1 nH), az=1, code fixed, both inputs on their 2.2 pF top plates and
+    nothing else, everything at 0 V to start (VREF, vcm, top plates). Writes
+    vcm, trim_p and trim_n (powerup.txt)."""
+    vdd, vref = float(env["vdd"]), float(env["vref"])
+    return f"""* lagaz_comp power-up: vcm and trim settling at {env['corner']}
+{_held_clock(env, f'PWL(0 0 {ramp:.6e} {vref})')}
 {_static_inputs(vdd, code)}
 Xcp inp 0 cap_cmim w={C_TOP}u l={C_TOP}u
 Xcn inn 0 cap_cmim w={C_TOP}u l={C_TOP}u
@@ -423,7 +431,6 @@ def settle_deck(env, codes=SETTLE_CODES, segment=SETTLE_SEGMENT, t0=100e-9):
     plates, on vcm through the az switches. Writes the code pins t6..t0 and
     trim_p, trim_n (settle.txt)."""
     vdd, vref = float(env["vdd"]), float(env["vref"])
-    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
     sources = []
     for k in range(6, -1, -1):
         points = [(0.0, vdd * ((codes[0] >> k) & 1))]
@@ -437,19 +444,7 @@ def settle_deck(env, codes=SETTLE_CODES, segment=SETTLE_SEGMENT, t0=100e-9):
     stop = t0 + (len(codes) - 1) * segment
     pins = " ".join(f"v(t{k})" for k in range(6, -1, -1))
     return f"""* lagaz_comp trim-node settling after code steps at {env['corner']}
-.include "{env['header']}"
-.include "{env['netlist']}"
-.include "{stdcells}"
-Vsup vdd 0 DC {vdd}
-Vref_s vref_s 0 DC {vref}
-Rref vref_s vref_l 1
-Lref vref_l vref 1n
-Vclk_s clk_s 0 DC {vdd}
-Xbclk clk clk_s vdd 0 sg13g2_buf_1
-Ven_s en_s 0 DC 0
-Xben en en_s vdd 0 sg13g2_buf_1
-Vaz_s az_s 0 DC {vdd}
-Xbaz az az_s vdd 0 sg13g2_buf_1
+{_held_clock(env, f'DC {vref}')}
 {chr(10).join(sources)}
 Xcp inp 0 cap_cmim w={C_TOP}u l={C_TOP}u
 Xcn inn 0 cap_cmim w={C_TOP}u l={C_TOP}u

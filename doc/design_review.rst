@@ -197,7 +197,9 @@ that CI makes.
        MOS); benches that simulate no idle time (clock held while en = 0,
        mismatch samples from the operating point at code 64, shorter
        input-side searches, four inputs in the R1 benches).
-     - The README's CPU table (``signoff sim`` runs) and CI's time.
+     - The README's CPU table (``signoff sim`` runs at tt, one thread a
+       run) and CI's time: the clean-clone ``.ci/run`` of commit b52d1ec
+       took 80 minutes and 547 CPU-minutes on 8 cores.
        Not met: the per-bench targets and CI's budget stand in
        signoff/pending (adc_cpu_time, comp_bench_cpu_time, ci_cpu_budget)
        with their figures; the attempts are in doc/notes/comp_cpu_time.md.
@@ -224,7 +226,9 @@ that CI makes.
      - ``tests/test_comp_bench.py`` (renamed, finger-split devices; a
        netlist without the device fails); rows r1_zero_pos and
        r1_zero_neg on the schematic. Not covered yet on the extracted
-       core: the core's layout is not signed off.
+       core: it is signed off alone (signoff/lagaz_comp.toml), but the R1
+       benches still simulate the schematic (signoff/pending,
+       extracted_core_in_adc_rows).
    * - F6
      - ``benches/comp_tdec.sp`` included the kit's standard cells by an
        absolute path.

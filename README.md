@@ -24,8 +24,10 @@ SystemVerilog controller runs the conversion, and at start-up reuses its
 SAR register for the offset search.
 
 The comparator core is drawn (one KLayout script, clean under the kit's
-DRC and matched by LVS); the rest is schematics on transistors. See the
-table for what is met and what is still open.
+DRC and matched by LVS) and its decision time is signed off on its
+extracted netlist; the whole-ADC and comparator benches still simulate its
+schematic, and the rest is schematics on transistors. See the table for
+what is met and what is still open.
 
 ## Block diagram
 
@@ -57,75 +59,107 @@ planted faults), `doc/` (design review, notes, crossings).
 
 ## Results
 
-Every figure is from the schematics (no block is drawn yet), simulated in
-ngspice with the kit's models; "met" and "open" are signoff's verdicts on
-the specification's locked limits, and every open row is listed with its
-reason in `signoff/pending`. Runs:
-- W: the whole `signoff run signoff/lagaz.toml -j 8` of commit 1bd01cf on
-  this machine (65 minutes); its verdict was FAIL on trim_step alone among
-  the rows not listed as open. After it the comparator benches changed
-  (below), so their rows cite the runs of the changed benches:
-- S: `signoff sim signoff/lagaz.toml trim_search --corner tt --samples 2`
-  with the searches at truncation tolerance 1 (run W had 7, and one ff_hot
-  sample stopped with "timestep too small": doc/notes/trim_search_trtol.md);
-- T: `signoff sim signoff/lagaz.toml trim_range --corner tt,ss_hot` with
-  the code-64 search made like its neighbours' (doc/notes/trim_step_centre.md),
-  and the ss_cold and ff_hot figures of the same bench with eight-cycle
-  waits but the old code-64 search.
-- G: `make test` on a clean clone.
-- C: `.ci/run` on a clean clone of commit ee2d4ac with an empty HOME (85
-  minutes on 8 cores; `signoff run` ended SIGNOFF OPEN, every failure on
-  `signoff/pending`): the rows residual_offset and trim_step below are its.
+Figures from ngspice with the kit's models; "met" and "open" are the
+verdicts of `signoff` on the specification's locked limits, and every open
+row stands with its reason in `signoff/pending`. Source says what was
+simulated: "schematic" (the xschem netlists) or "extracted" (the drawn
+comparator core, Magic's extraction with capacitance, in
+`signoff/lagaz_comp.toml`). `signoff/lagaz.toml` still simulates the
+comparator's schematic in every row: on the extracted core a trim search
+costs several times the CPU time (see CPU time below), and that is open in
+`signoff/pending` (extracted_core_in_adc_rows). Margin is the distance of
+the worst figure from its limit. Runs:
+- C: `.ci/run` on a clean clone of commit b52d1ec with an empty HOME, on
+  this machine's 8 cores: 80 minutes, 547 CPU-minutes. Its
+  `signoff run signoff/lagaz.toml -j 8` ended SIGNOFF FAIL: the two R1
+  rows had no value (their runs reached their end, then a trim-code
+  measure at the run's last point read "out of interval"; the bench reads
+  it at the last conversion's end since), and every other failure was on
+  `signoff/pending`; the planted fault trim_gates_swapped was caught
+  (trim_range failed). `signoff run signoff/lagaz_comp.toml -j 2` ended
+  SIGNOFF PASS (DRC clean, LVS matched, the layout fault caught).
+- R: `signoff sim signoff/lagaz.toml adc_vos_pos --corner tt -j 1` and the
+  same for `adc_vos_neg`, after that change to the bench.
+- X: `make crossings`, outside CI (doc/crossings.md, commit be9edde).
 
-| row | figure | limit | corner | value | verdict | run |
-|---|---|---|---|---|---|---|
-| dc_fit_typ | adc.fit_err_lsb | <= 2 LSB | tt | 0.006 | met | W |
-| dc_fit | adc.fit_err_lsb | <= 2 LSB | tt, ss_cold, ss_hot, ff_hot | 0.006, 0.461, 0.461, 0.006 | met | W |
-| gain_error (stretch) | adc.gain_err_pct | reported | all four | 1.53 to 1.64 % | printed | W |
-| power | adc.power_uw | <= 250 uW | tt | 16.9 | met | W |
-| residual_offset | trim_search.residual_mv | <= 1.5 mV, 10 samples a corner | all four | 0.064 to 0.816 (40 samples, truncation tolerance 1) | met | C |
-| trim_range | trim_range.range_mv | >= 25 mV | all four | 41.1 to 43.2 | met | T |
-| trim_step | trim_range.step_max_mv | <= 1 mV | all four | 0.688 (tt), 0.688 (ss_cold), 0.672 (ss_hot), 0.688 (ff_hot) | met | C |
-| decision_time | comp_tdec.tdec_ns | <= 20 ns | ss_cold, ss_hot | 1.84, 1.75 (latch at L 0.3 um: doc/notes/comp_offset_drift.md) | met | W |
-| sndr | model.sndr_db | >= 57 dB | all | not built | open | |
-| model_agreement | adc.model_diff_lsb | <= 1 LSB | all | not built | open | |
-| dnl (stretch) | model.dnl_lsb | <= 0.5 LSB | all | not built | printed | |
-| residual_hot (stretch) | trim_drift.residual_hot_mv | <= 3 mV | tt | 0.19 to 1.73 (9 of 10 samples at tolerance 7; sample 8 stopped) | printed | W |
-| logic_bench, logic_reset | logic.* | 0 | tt | not built (tests/sar_tb.sv: 64 passed, 0 failed) | open | G |
-| flow_setup, flow_hold, flow_drc | flow.* | >= 0 ns, 0 | tt | not built | open | |
-| r1_zero_pos, r1_zero_neg (project) | adc_vos_pos/neg.zero_abs_mv | <= 2.38 mV | tt | 0.00 (code 82), 0.65 (code 46) | met | W |
-| cdac_dn8_sign, cdac_up8_sign (project) | cdac_step.dn8_step_mv, up8_step_mv | <= -150, >= 150 mV | all four | about -222, +222 | met | W |
-| cdac_settle (project) | cdac_step.settle_lsb | <= 0.25 LSB | all four | under 0.01 | met | W |
-| boot_oxide (project) | boot_stress.vmax_v | <= 1.65 V | all four | 1.40 to 1.49 | met | W |
+| row | figure | limit | corners | worst (where) | margin | source | verdict | run |
+|---|---|---|---|---|---|---|---|---|
+| dc_fit_typ | adc.fit_err_lsb | <= 2 LSB | tt | 0.006 | 1.994 LSB | schematic | met | C |
+| dc_fit | adc.fit_err_lsb | <= 2 LSB | all four | 0.461 (ss_cold, ss_hot) | 1.539 LSB | schematic | met | C |
+| gain_error (stretch) | adc.gain_err_pct | reported | all four | 1.526 to 1.636 % (full scale 0.886 to 0.887 V) | | schematic | printed | C |
+| power | adc.power_uw | <= 250 uW | tt | 16.95 | 233 uW | schematic | met | C |
+| residual_offset | trim_search.residual_mv | <= 1.5 mV, 10 samples a corner | all four | 0.816 (ss_cold sample 7); corner worsts 0.464 tt, 0.816 ss_cold, 0.576 ss_hot, 0.592 ff_hot | 0.684 mV | schematic | met | C |
+| trim_range | trim_range.range_mv | >= 25 mV | all four | 39.74 (ss_hot); 42.30 tt, 40.83 ss_cold, 42.82 ff_hot | 14.7 mV | schematic | met | C |
+| trim_step | trim_range.step_max_mv | <= 1 mV | all four | 0.704 (every corner; end steps 0.672, 0.224 at ss_cold) | 0.296 mV | schematic | met | C |
+| decision_time | comp_tdec.tdec_ns | <= 20 ns | ss_cold, ss_hot | 2.885 (ss_cold), 2.831 (ss_hot) | 17.1 ns | extracted | met | C (lagaz_comp) |
+| decision_time, schematic | comp_tdec.tdec_ns | <= 20 ns | ss_cold, ss_hot | 1.875 (ss_cold), 1.774 (ss_hot) | 18.1 ns | schematic | met | C (lagaz) |
+| residual_hot (stretch) | trim_drift.residual_hot_mv | <= 3 mV | tt, 10 samples | 1.728 (sample 5); least 0.144 | 1.272 mV | schematic | met | C |
+| sndr | model.sndr_db | >= 57 dB | all | not built | | model | open | |
+| model_agreement | adc.model_diff_lsb | <= 1 LSB | all | not built | | model | open | |
+| dnl (stretch) | model.dnl_lsb | <= 0.5 LSB | all | not built | | model | open | |
+| logic_bench, logic_reset | logic.* | 0 | none (RTL) | not built as signoff benches (tests/sar_tb.sv passes in `make test`) | | RTL | open | |
+| flow_setup, flow_hold, flow_drc | flow.* | >= 0 ns, 0 | none (layout) | not built | | layout | open | |
+| r1_zero_pos (project) | adc_vos_pos.zero_abs_mv | <= 2.38 mV | tt | 0.00 (+12 mV raw, trim code 81; codes 313, 445, 578, 710) | 2.38 mV | schematic | met | R |
+| r1_zero_neg (project) | adc_vos_neg.zero_abs_mv | <= 2.38 mV | tt | 0.00 (-12 mV raw, trim code 46; the same codes) | 2.38 mV | schematic | met | R |
+| trim_settle (project) | trim_range.settle_max_ns | <= 437 ns | all four | 291 (ss_cold, 64 to 96); 49 tt, 69 ss_hot, 25 ff_hot | 146 ns | schematic | met | C |
+| powerup_settle (project) | trim_range.powerup_trim_settle_ns | <= 3000 ns | all four | 1531 (ss_cold); 411 to 450 elsewhere | 1469 ns | schematic | met | C |
+| cdac_dn8_sign, cdac_up8_sign (project) | cdac_step.dn8_step_mv, up8_step_mv | <= -150, >= 150 mV | all four | -222.02, +222.02 | 72 mV | schematic | met | C |
+| cdac_settle (project) | cdac_step.settle_lsb | <= 0.25 LSB | all four | 0.0056 (ss_cold) | 0.244 LSB | schematic | met | C |
+| boot_oxide (project) | boot_stress.vmax_v | <= 1.65 V | all four | 1.487 (ss_cold) | 0.163 V | schematic | met | C |
 
-The whole ADC at tt (run W): VDD and VREF ramp from 0 V, the calibration
+The comparator's input common mode: at ss_cold with the inputs at 0.57
+and 0.63 V (the calibration at 0.6 V on the comparator's own vcm tap),
+`trim_search` read residuals of 0.176 to 1.472 mV and 0.064 to 1.296 mV
+over its ten mismatch samples (met, 0.03 mV from the limit at 0.57 V), and
+`trim_range` over nine of its ten samples ranges of 46.1 to 49.3 mV and
+35.4 to 38.0 mV with steps of at most 0.864 and 0.704 mV; the range search
+of sample 7 (raw offset +14.8 mV) ran past its inputs at both (run X; open
+in `signoff/pending`).
+
+The whole ADC at tt (run C): VDD and VREF ramp from 0 V, the calibration
 ends on trim code 63, and the eight inputs -800.7, -572.2, -343.7, -115.1,
 +115.1, +343.7, +572.2 and +800.7 mV read 49, 181, 313, 445, 578, 710, 842
 and 974; the fitted line gives a full scale of +-0.886 V (gain error
-+1.64 %) and its 511/512 transition at 0.0 mV; VDD and VREF draw 16.9 uW.
-With +12 and -12 mV of raw comparator offset added (second review case R1)
-the calibration ends on codes 82 and 46 and the transition stays within
-0.65 mV. The controller's own power (design review D11) is not in that
-figure and is not estimated yet (the controller's flow is not built).
++1.64 %) and VDD and VREF draw 16.95 uW. The controller's own power
+(design review D11) is not in that figure and is not estimated yet (the
+controller's flow is not built).
 
-## CPU time of the benches
+## CPU time
 
-Wall time of one-thread runs on this machine with other runs beside them
-(so an upper figure); `minutes` in `signoff/lagaz.toml` is set from these.
+Targets (architecture, Budgets, CPU time): at tt, one thread, whole ADC
+<= 12 min, `trim_search` <= 3 min a sample, `trim_range` and `trim_drift`
+<= 4 min, `comp_tdec` <= 1 min, extracted netlists included; CI's whole
+run <= 360 CPU-minutes and <= 45 minutes on 8 cores. Each figure below is
+the user and system time of the `signoff sim` command, measured by
+`/usr/bin/time` on this machine (commit b52d1ec with the R1 benches'
+trim-code measure moved, see Results), one thread a ngspice run, at tt,
+with up to seven other of these runs beside it on the 8 cores (so an upper
+figure for a bench alone). A sample's figure is the command's time over
+its two samples. Met targets stand as met; the others are open in
+`signoff/pending` with these figures.
 
-| bench | time | run |
-|---|---|---|
-| adc (whole ADC, 15.4 us) | 20 to 23 min a corner | W |
-| adc_vos_pos, adc_vos_neg | 22 min each | `signoff sim` of each at tt |
-| trim_search (one sample) | 4.7 min at tolerance 7 (run W's setting), 7.5 min at 1 | S |
-| trim_drift (one sample, two ngspice runs) | about 8 min at tolerance 7 | W |
-| trim_range | 8.5 to 9.5 min | T |
-| comp_tdec | under a minute | W |
-| cdac_step, boot_stress | under a minute each | W |
+| bench | command | CPU time | target |
+|---|---|---|---|
+| adc (whole ADC, 8 inputs, power-up from 0 V) | `signoff sim signoff/lagaz.toml adc --corner tt -j 1` | 16.3 min | 12 min: open |
+| adc_vos_pos, adc_vos_neg (4 inputs) | `signoff sim signoff/lagaz.toml adc_vos_pos --corner tt -j 1`, the same for adc_vos_neg | 10.7, 10.5 min | (no target) |
+| trim_search, schematic | `signoff sim signoff/lagaz.toml trim_search --corner tt --samples 2 -j 2` | 4.6 min a sample | 3 min: open |
+| trim_search, extracted core | the same on a probe copy of signoff/lagaz.toml with lagaz_comp's layout and `parasitics = "c"` | 34 min a sample, run beside the last 10 minutes of run C (two tt samples: residual 0.32 and 0.064 mV, codes 62 and 73, met) | 3 min: open |
+| trim_range | `signoff sim signoff/lagaz.toml trim_range --corner tt -j 1` | 8.9 min | 4 min: open |
+| trim_drift | `signoff sim signoff/lagaz.toml trim_drift --corner tt --samples 2 -j 2` | 4.5 min a sample | 4 min: open |
+| comp_tdec, schematic | `signoff sim signoff/lagaz.toml comp_tdec --corner tt -j 1` | 0.62 min | 1 min: met |
+| comp_tdec, extracted core | `signoff sim signoff/lagaz_comp.toml comp_tdec --corner tt -j 1` (with the extraction) | 3.3 min | 1 min: open |
 
-The whole-ADC run is over the ten minutes a corner of design review D9,
-and the comparator benches over their one to three: both stand open in
-`signoff/pending` (doc/notes/adc_vdd_inductor.md, doc/notes/comp_cpu_time.md).
+CI (run C of Results: `.ci/run` on a clean clone of commit b52d1ec, empty
+HOME, 8 cores): 80 minutes of wall time and 547 CPU-minutes (user and
+system time of the whole `.ci/run`, measured by `/usr/bin/time -v`), of
+which the 40 `trim_search` samples took about 290 minutes of their runs'
+wall time, the four whole-ADC corners about 100 and the planted fault's
+rerun of `trim_range` (faulted and clean, four corners each) about 9
+minutes of wall time on 8 cores. Both over the binding budget: open in
+`signoff/pending` (ci_cpu_budget). The comparator benches' largest transient
+step went from 5 to 2 ns in that commit (three searches had stopped with
+"timestep too small" at a clock edge, doc/notes/comp_timestep_edge.md);
+its cost is not separated from the machine's load.
 
 ## On a fresh machine
 

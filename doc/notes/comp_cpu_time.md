@@ -107,3 +107,17 @@ At that rate the 40 residual_offset samples alone would take more than
 lagaz_comp's schematic; the drawn core is signed off by
 signoff/lagaz_comp.toml (DRC, LVS, decision_time extracted). Open in
 signoff/pending.
+
+## One-thread figures after the sign-magnitude build
+
+`signoff sim` at tt, one thread a ngspice run, with up to seven other such
+runs beside it (commit b52d1ec with the R1 benches' trim-code measure
+moved; README, CPU time): trim_search 4.6 CPU-minutes a sample, trim_range
+8.9, trim_drift 4.5 a sample, comp_tdec 0.62 on the schematic and 3.3 on
+the extracted core, the whole ADC 16.3. Still over the targets; open in
+signoff/pending.
+
+On a probe copy of signoff/lagaz.toml that gives lagaz_comp its layout
+(`parasitics = "c"`), two trim_search samples at tt ran to their ends in
+4,081 CPU-seconds, 34 minutes a sample, 7.4 times the schematic's
+(residuals 0.32 and 0.064 mV, codes 62 and 73).

@@ -24,7 +24,9 @@ ff_hot sample 6: 0.064 mV, code 69). The truncation tolerance and reltol
 stay as doc/notes/comp_timestep_offset.md fixes them.
 
 Cost: those 20 samples took 144 CPU-minutes (7.2 a sample) with eight
-runs on eight cores, where a sample at 5 ns took about 5 CPU-minutes with
-other runs beside it (rusage 302 s, doc/notes/comp_cpu_time.md): the
-benches' CPU time grows by about 45 %, against the budgets that stand open
-in signoff/pending.
+runs on eight cores; two tt samples later took 4.6 CPU-minutes a sample
+with up to seven other runs beside them (README, CPU time), where a sample
+at 5 ns had taken about 5 with other runs beside it (rusage 302 s,
+doc/notes/comp_cpu_time.md). The loads differ, so the smaller step's cost
+is not separated from the load's; the benches' CPU budgets stand open in
+signoff/pending.

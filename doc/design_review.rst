@@ -198,8 +198,8 @@ that CI makes.
        mismatch samples from the operating point at code 64, shorter
        input-side searches, four inputs in the R1 benches).
      - The README's CPU table (``signoff sim`` runs at tt, one thread a
-       run) and CI's time: the clean-clone ``.ci/run`` of commit b52d1ec
-       took 80 minutes and 547 CPU-minutes on 8 cores.
+       run) and CI's time: the clean-clone ``.ci/run`` of commit 48b925a
+       passed in 76 minutes and 505 CPU-minutes on 8 cores.
        Not met: the per-bench targets and CI's budget stand in
        signoff/pending (adc_cpu_time, comp_bench_cpu_time, ci_cpu_budget)
        with their figures; the attempts are in doc/notes/comp_cpu_time.md.

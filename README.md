@@ -69,15 +69,16 @@ comparator's schematic in every row: on the extracted core a trim search
 costs several times the CPU time (see CPU time below), and that is open in
 `signoff/pending` (extracted_core_in_adc_rows). Margin is the distance of
 the worst figure from its limit. Runs:
-- C: `.ci/run` on a clean clone of commit b52d1ec with an empty HOME, on
-  this machine's 8 cores: 80 minutes, 547 CPU-minutes. Its
-  `signoff run signoff/lagaz.toml -j 8` ended SIGNOFF FAIL: the two R1
-  rows had no value (their runs reached their end, then a trim-code
-  measure at the run's last point read "out of interval"; the bench reads
-  it at the last conversion's end since), and every other failure was on
-  `signoff/pending`; the planted fault trim_gates_swapped was caught
-  (trim_range failed). `signoff run signoff/lagaz_comp.toml -j 2` ended
-  SIGNOFF PASS (DRC clean, LVS matched, the layout fault caught).
+- C: `.ci/run` on a clean clone of commit 48b925a with an empty HOME, on
+  this machine's 8 cores: passed (exit 0) in 76 minutes and 505
+  CPU-minutes. Its `signoff run signoff/lagaz.toml -j 8` ended SIGNOFF
+  OPEN, every failure on `signoff/pending`, the planted fault
+  trim_gates_swapped caught (trim_range failed); `signoff run
+  signoff/lagaz_comp.toml -j 2` ended SIGNOFF PASS (DRC clean, LVS
+  matched, the layout fault caught). The clean-clone run of commit b52d1ec
+  before it read the same figures in every other row; its R1 runs stopped
+  on a trim-code measure at the run's last point
+  (doc/notes/adc_trim_measure.md).
 - R: `signoff sim signoff/lagaz.toml adc_vos_pos --corner tt -j 1` and the
   same for `adc_vos_neg`, after that change to the bench.
 - X: `make crossings`, outside CI (doc/crossings.md, commit be9edde).
@@ -99,8 +100,8 @@ the worst figure from its limit. Runs:
 | dnl (stretch) | model.dnl_lsb | <= 0.5 LSB | all | not built | | model | open | |
 | logic_bench, logic_reset | logic.* | 0 | none (RTL) | not built as signoff benches (tests/sar_tb.sv passes in `make test`) | | RTL | open | |
 | flow_setup, flow_hold, flow_drc | flow.* | >= 0 ns, 0 | none (layout) | not built | | layout | open | |
-| r1_zero_pos (project) | adc_vos_pos.zero_abs_mv | <= 2.38 mV | tt | 0.00 (+12 mV raw, trim code 81; codes 313, 445, 578, 710) | 2.38 mV | schematic | met | R |
-| r1_zero_neg (project) | adc_vos_neg.zero_abs_mv | <= 2.38 mV | tt | 0.00 (-12 mV raw, trim code 46; the same codes) | 2.38 mV | schematic | met | R |
+| r1_zero_pos (project) | adc_vos_pos.zero_abs_mv | <= 2.38 mV | tt | 0.00 (+12 mV raw, trim code 81; codes 313, 445, 578, 710) | 2.38 mV | schematic | met | C, R |
+| r1_zero_neg (project) | adc_vos_neg.zero_abs_mv | <= 2.38 mV | tt | 0.00 (-12 mV raw, trim code 46; the same codes) | 2.38 mV | schematic | met | C, R |
 | trim_settle (project) | trim_range.settle_max_ns | <= 437 ns | all four | 291 (ss_cold, 64 to 96); 49 tt, 69 ss_hot, 25 ff_hot | 146 ns | schematic | met | C |
 | powerup_settle (project) | trim_range.powerup_trim_settle_ns | <= 3000 ns | all four | 1531 (ss_cold); 411 to 450 elsewhere | 1469 ns | schematic | met | C |
 | cdac_dn8_sign, cdac_up8_sign (project) | cdac_step.dn8_step_mv, up8_step_mv | <= -150, >= 150 mV | all four | -222.02, +222.02 | 72 mV | schematic | met | C |
@@ -143,23 +144,24 @@ its two samples. Met targets stand as met; the others are open in
 | adc (whole ADC, 8 inputs, power-up from 0 V) | `signoff sim signoff/lagaz.toml adc --corner tt -j 1` | 16.3 min | 12 min: open |
 | adc_vos_pos, adc_vos_neg (4 inputs) | `signoff sim signoff/lagaz.toml adc_vos_pos --corner tt -j 1`, the same for adc_vos_neg | 10.7, 10.5 min | (no target) |
 | trim_search, schematic | `signoff sim signoff/lagaz.toml trim_search --corner tt --samples 2 -j 2` | 4.6 min a sample | 3 min: open |
-| trim_search, extracted core | the same on a probe copy of signoff/lagaz.toml with lagaz_comp's layout and `parasitics = "c"` | 34 min a sample, run beside the last 10 minutes of run C (two tt samples: residual 0.32 and 0.064 mV, codes 62 and 73, met) | 3 min: open |
+| trim_search, extracted core | the same on a probe copy of signoff/lagaz.toml with lagaz_comp's layout and `parasitics = "c"` | 34 min a sample, run beside the last 10 minutes of the clean-clone run of b52d1ec (two tt samples: residual 0.32 and 0.064 mV, codes 62 and 73, met) | 3 min: open |
 | trim_range | `signoff sim signoff/lagaz.toml trim_range --corner tt -j 1` | 8.9 min | 4 min: open |
 | trim_drift | `signoff sim signoff/lagaz.toml trim_drift --corner tt --samples 2 -j 2` | 4.5 min a sample | 4 min: open |
 | comp_tdec, schematic | `signoff sim signoff/lagaz.toml comp_tdec --corner tt -j 1` | 0.62 min | 1 min: met |
 | comp_tdec, extracted core | `signoff sim signoff/lagaz_comp.toml comp_tdec --corner tt -j 1` (with the extraction) | 3.3 min | 1 min: open |
 
-CI (run C of Results: `.ci/run` on a clean clone of commit b52d1ec, empty
-HOME, 8 cores): 80 minutes of wall time and 547 CPU-minutes (user and
+CI (run C of Results: `.ci/run` on a clean clone of commit 48b925a, empty
+HOME, 8 cores): 76 minutes of wall time and 505 CPU-minutes (user and
 system time of the whole `.ci/run`, measured by `/usr/bin/time -v`), of
-which the 40 `trim_search` samples took about 290 minutes of their runs'
-wall time, the four whole-ADC corners about 100 and the planted fault's
-rerun of `trim_range` (faulted and clean, four corners each) about 9
-minutes of wall time on 8 cores. Both over the binding budget: open in
-`signoff/pending` (ci_cpu_budget). The comparator benches' largest transient
-step went from 5 to 2 ns in that commit (three searches had stopped with
-"timestep too small" at a clock edge, doc/notes/comp_timestep_edge.md);
-its cost is not separated from the machine's load.
+which the 40 `trim_search` samples took about 240 minutes of their runs'
+wall time, the four whole-ADC corners about 84, the ten `trim_drift`
+samples about 56 and the planted fault's rerun of `trim_range` (faulted and
+clean, four corners each) 11 minutes of wall time on 8 cores. Both over
+the binding budget: open in `signoff/pending` (ci_cpu_budget). The
+comparator benches' largest transient step went from 5 to 2 ns in commit
+b52d1ec (three searches had stopped with "timestep too small" at a clock
+edge, doc/notes/comp_timestep_edge.md); its cost is not separated from
+the machine's load.
 
 ## On a fresh machine
 

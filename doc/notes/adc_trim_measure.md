@@ -8,9 +8,10 @@ had no trim code and the rows r1_zero_pos and r1_zero_neg no value. The
 eight-input `adc` bench, with the same measure at its own stop time, had
 always read its code.
 
-Cause: the measure asked for the run's very last time point; where the
-solver's last point falls short of the stop time by rounding, `find at=`
-is outside the data.
+Cause: the measure asked for the value at the run's very last time point,
+the stop time itself; ngspice found that time outside the data. Why there
+and not in `adc` (a last point short of the stop time by rounding, most
+likely) was not traced.
 
 Fix: `benches/adc.py` reads the trim code at the end of the last whole
 conversion (`t_to`, half a frame before the stop), where the code has been

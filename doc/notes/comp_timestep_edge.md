@@ -3,16 +3,13 @@
 Seen: in the clean-clone `.ci/run` of commit 0a98996 three `trim_search`
 samples stopped with "Timestep too small", each at a clock edge: ff_hot
 sample 4 at 2.1125 us, ff_hot sample 6 at 550 ns and ss_hot sample 8 at
-362.5 ns. Their rows then had no value, and CI would have failed. The same
-decks had run to their ends before on a less loaded machine only by the
-accident of where the time points fell.
+362.5 ns. Their rows then had no value, and CI would have failed.
 
-Cause: the benches' transient ran with a largest step of 5 ns. While the
-clock is held (en = 0) and nothing moves, the solver grows its step to
-5 ns; the next edge of the kit buffers' outputs (0.2 ns at the source)
-then starts from a long step, and the step cut back from 5 ns to the
-edge's scale fell below ngspice's smallest step at a few of the samples'
-operating points.
+Cause, as far as the runs show: the benches' transient ran with a largest
+step of 5 ns, and every stop came at a clock edge after the solver had
+taken long steps. That the edge's step collapse follows from the long
+step before it is a reading of these runs, not shown by a run of its own:
+no solver trace was taken.
 
 Fix: a largest step of 2 ns in the deck of every command bench of the
 comparator (`benches/compbench.py`). Hand runs of the stopped decks with

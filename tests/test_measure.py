@@ -129,9 +129,9 @@ def test_ramp_with_missing_codes():
 
 
 # The same in a sine's histogram: 2**18 samples of 12345 cycles (prime to the
-# length), overdriving both ends by 4 LSB about a centre 3 LSB off the middle
-# (the arcsine law drops amplitude and offset). A run of this record reads
-# |DNL| <= 0.009 at the other codes.
+# length) from 2 LSB below the first transition to 9 above the last (its
+# centre off the middle: the arcsine law drops amplitude and offset). A run
+# of this record reads |DNL| <= 0.008 at the other codes.
 def test_sine_histogram_with_a_missing_code():
     codes = convert(sine(2 ** 18, 12345, 516.0, centre=515.0, phase=0.1), levels({300: 0}))
     dnl, inl = ms.histogram_dnl_inl(codes, kind="sine")

@@ -44,20 +44,21 @@ def convert(x, t):
 
 
 def ramp(per_code=16):
-    """A ramp from 2 LSB below the first transition to 2 above the last, per_code
-    samples an LSB, offset half a step so that no sample sits on a level."""
+    """A ramp from -2 to 1026 LSB (3 LSB beyond the ideal first and last
+    transitions, at 1 and 1023), per_code samples an LSB, offset half a step
+    so that no sample sits on a level."""
     return np.arange(-2 * per_code, (M + 2) * per_code) / per_code + 0.5 / per_code
 
 
 # 1. Ideal quantizer. 6.02 * 10 + 1.76 = 61.96 dB is the ideal quantizer's
 # SNDR for a full-scale sine (noise q^2/12). The amplitude is 511.5 LSB, the
-# largest that the floor quantizer of 1024 codes converts without clipping
-# with room for the phase (0.5 LSB inside 0 and 1024; -0.008 dB of full scale,
-# so the textbook figure is 61.96 dB here too). With N = 4096 and a cycle
-# count prime to N the samples are those of one period at every phase, in
-# another order, so each such record gives the same figure: 62.005 dB (run
-# of this quantizer in python3 with numpy for 1, 13, 67, 2039 and 2047
-# cycles; 61.947 at 512 - 1e-9, 61.857 at 511 LSB).
+# sine spans 0.5 .. 1023.5 LSB, 0.5 LSB inside both ends of the floor
+# quantizer's 0 .. 1024, so no sample clips at any phase; it is -0.008 dB
+# of full scale, so the textbook figure is 61.96 dB here too. With N = 4096
+# and a cycle count prime to N the samples are those of one period at every
+# phase, in another order, so each such record gives the same figure:
+# 62.005 dB (run of this quantizer in python3 with numpy for 1, 13, 67, 2039
+# and 2047 cycles; 61.947 at 512 - 1e-9, 61.857 at 511 LSB).
 @pytest.mark.parametrize("cycles", [2039, 67])
 def test_ideal_quantizer_sndr(cycles):
     got = ms.sine_figures(ideal_codes(sine(4096, cycles, 511.5)))
@@ -71,7 +72,7 @@ def test_ideal_quantizer_sndr(cycles):
 
 # 2. White noise of sigma = 2 LSB before quantization: SNDR = 10 log10(Ps /
 # (q^2/12 + sigma^2)) = 44.68 dB for 490 LSB. The noise dominates, so twice
-# its power would read 2.9 dB lower. N = 16384 (8191 cycles, prime) makes
+# its power would read 2.97 dB lower. N = 16384 (8191 cycles, prime) makes
 # the noise estimate's spread about 0.05 dB (20 seeds of this record: 0.047
 # dB standard deviation), so 0.2 dB is four of it.
 def test_noisy_sine_sndr():
@@ -141,9 +142,10 @@ def test_sine_histogram_with_a_missing_code():
     assert inl[-1] == pytest.approx(0.0, abs=1e-9)
 
 
-# 5. A wide code: code 400 two LSB wide. Ramp: 32 hits against 16, DNL
-# 2 / (1023/1022) - 1 = +0.998 there (+1 to the eye, never -1), the others
-# -1/1023; INL rises by it at code 400. A narrow code (0.5 LSB) reads -0.5.
+# 5. A wide code: code 400 two LSB wide, and code 800 half an LSB. Ramp: 32
+# and 8 hits against 16, the mean width 1022.5/1022 LSB, so DNL +0.999 at
+# code 400 (never -1: a sign swap shows), -0.50 at 800, -0.0005 elsewhere;
+# INL rises by the DNL at code 400.
 def test_ramp_with_a_wide_and_a_narrow_code():
     codes = convert(ramp(), levels({400: 2.0, 800: 0.5}))
     dnl, inl = ms.histogram_dnl_inl(codes, kind="ramp")

@@ -37,12 +37,12 @@ build/lagaz_sar.vvp: rtl/lagaz_sar.sv rtl/lagaz_sar_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -s lagaz_sar_cosim -o $@ $^
 
-# The controller's tests: the self-checking Icarus bench, then the ngspice
-# smoke deck of the d_cosim wrapper.
+# The controller's tests: the logic bench (the self-checking Icarus bench and
+# the reset test, in build/logic; fails on any failed check or X/Z output),
+# then the ngspice smoke deck of the d_cosim wrapper.
 .PHONY: test-sar
 test-sar: build/lagaz_sar.vvp
-	iverilog -g2012 -Wall -s sar_tb -o build/sar_tb.vvp rtl/lagaz_sar.sv tests/sar_tb.sv
-	vvp -n build/sar_tb.vvp
+	$(PYTHON) benches/logic.py --strict
 	$(PYTHON) -m pytest -q tests/test_sar_cosim.py
 
 # The drawn comparator core: one KLayout script, from the kit's PCells and standard

@@ -2,9 +2,12 @@
 
 Files: `rtl/lagaz_sar.sv` (synthesisable controller), `rtl/lagaz_sar_cosim.sv`
 (ports for ivlng), `rtl/lagaz_sar.spice` (subcircuit with bridges),
-`xschem/lagaz_sar.sym` (primitive symbol), tests `tests/sar_tb.sv`,
+`xschem/lagaz_sar.sym` (primitive symbol), the logic bench
+`benches/logic.py` (`tests/sar_tb.sv` around the analog model
+`tests/sar_analog.sv`, and the reset test `tests/sar_reset_tb.sv`), tests
 `tests/test_sar_cosim.py`, `tests/cases/sar_cosim_smoke.sp`,
-`tests/cases/sar_sym_netlist.sch`. `make test-sar` runs them all.
+`tests/cases/sar_sym_netlist.sch`. `make test-sar` runs them all. The
+OpenROAD flow of the controller is in `flow/`.
 
 ## What a deck needs
 

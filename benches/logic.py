@@ -12,7 +12,9 @@ Prints
 Exits non-zero when a compile fails, a simulation exits non-zero without
 its closing line, crashes or runs past its own cycle count, or a figure
 cannot be read. With --strict (make test) it also exits 1 when N or K is
-not 0; signoff judges them as figures.
+not 0; signoff judges them as figures. With --netlist FILE the benches run
+on that gate-level netlist of lagaz_sar, with the kit's cell models, in
+place of the RTL (the flow bench runs them on the routed netlist).
 """
 
 import argparse
@@ -25,6 +27,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "lagaz_sar.sv"
 TESTS = ROOT / "tests"
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+# the kit's cell models, for a gate-level netlist
+CELL_MODELS = [CELLS / "sg13g2_stdcell.v", CELLS / "sg13g2_udp.v"]
 
 BENCH_END = re.compile(r"^logic bench: checks = (\d+), failures = (\d+)$", re.M)
 RESET_FIG = re.compile(r"^reset_unknown = (\d+)$", re.M)
@@ -63,13 +68,22 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--strict", action="store_true",
                     help="exit 1 when a check failed or an output was X or Z")
+    ap.add_argument("--netlist", type=Path,
+                    help="gate-level netlist of lagaz_sar in place of the RTL")
+    ap.add_argument("--dir", type=Path, help="run folder (default $SIGNOFF_DIR, else build/logic)")
     args = ap.parse_args()
 
-    run_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    run_dir = args.dir or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     run_dir.mkdir(parents=True, exist_ok=True)
+    dut = [RTL]
+    if args.netlist:
+        for f in [args.netlist] + CELL_MODELS:
+            if not f.is_file():
+                fail(f"no file {f}")
+        dut = [args.netlist.resolve()] + CELL_MODELS
 
-    build("sar_tb", [RTL, TESTS / "sar_analog.sv", TESTS / "sar_tb.sv"], "sar_tb.vvp", run_dir)
-    build("sar_reset_tb", [RTL, TESTS / "sar_reset_tb.sv"], "sar_reset_tb.vvp", run_dir)
+    build("sar_tb", dut + [TESTS / "sar_analog.sv", TESTS / "sar_tb.sv"], "sar_tb.vvp", run_dir)
+    build("sar_reset_tb", dut + [TESTS / "sar_reset_tb.sv"], "sar_reset_tb.vvp", run_dir)
 
     rc, text = simulate("sar_tb.vvp", run_dir, "sar_tb.log")
     for line in text.splitlines():

@@ -1,6 +1,8 @@
-# A picture of the drawn comparator core, from the GDS:
+# A picture of a layout, from its GDS, with the kit's layer colours:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
-# reads build/gds/lagaz_comp.gds, writes doc/lagaz_comp_layout.png with the kit's layer colours.
+# reads build/gds/lagaz_comp.gds (the drawn comparator core) and writes doc/lagaz_comp_layout.png;
+# with GDS and PNG set (make flow-plot), the routed controller's 6_final.gds and
+# doc/lagaz_sar_layout.png.
 import os
 import pya
 

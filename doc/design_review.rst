@@ -31,9 +31,13 @@ that CI makes.
      - ``cal_done`` clears the SAR register; the first cycle 0 after it has
        ``dvalid`` = 0, so the first word is a full conversion
        (rtl/lagaz_sar.sv).
-     - ``tests/sar_tb.sv`` (``make test``) checks the first ``dvalid`` word;
-       bench ``adc`` reads codes only on ``dvalid`` and fails unless it
-       reads exactly eight words (rows dc_fit_typ, dc_fit).
+     - Bench ``logic`` (rows logic_bench, logic_reset; ``tests/sar_tb.sv``,
+       also in ``make test``): with +4 mV of raw offset (trim code 70) and
+       -0.79 V at the input, the first ``dvalid`` word is 62, one
+       conversion after ``cal_done``; every word is checked against the
+       input sampled in its conversion. Bench ``adc`` reads codes only on
+       ``dvalid`` and fails unless it reads exactly eight words (rows
+       dc_fit_typ, dc_fit).
    * - D2
      - Full scale is +-0.898 V/(1 + Cp/C_side); a +-0.9 V near-Nyquist sine
        clips and reads 45-46 dB.
@@ -81,8 +85,11 @@ that CI makes.
      - breaks model_agreement and the residual in use
      - ``smp`` = 0, ``hi`` = ``lo`` = 0 and ``dvalid`` = 0 throughout
        calibration.
-     - ``tests/sar_tb.sv`` asserts it; bench ``adc`` calibrates with its
-       first input (-0.8 V) already present.
+     - Bench ``logic`` checks ``smp`` = ``hi`` = ``lo`` = ``dvalid`` = 0,
+       the az/en pattern of the trials and the trial code at every cycle
+       of 13 calibrations, on the RTL and, inside bench ``flow``, on the
+       routed netlist; bench ``adc`` calibrates with its first input
+       (-0.8 V) already present.
    * - D7
      - Calibration at vcm = 0.6 V; at an input common mode of 0.63 V the
        stored correction is about 22 % short at ss_cold.
@@ -130,8 +137,12 @@ that CI makes.
      - cosmetic for the gate, misleading in the datasheet
      - The row's scope is the transistors; the controller's power from
        OpenROAD is printed apart.
-     - Not covered yet: the OpenROAD flow bench of the controller is not
-       built.
+     - Bench ``flow`` prints ``power_uw``, the routed controller's power
+       at the typical Liberty corner (1.20 V, 25 C) from OpenSTA with the
+       routed netlist's parasitics and the activity of 64 gate-level
+       conversions; the datasheet adds it to ``adc.power_uw``. The
+       architecture's 50 uW budget for it is missed (figures in the
+       README; open in ``signoff/pending`` as controller_power).
    * - R1
      - No whole-ADC run has an offset to trim, so a broken calibration path
        (trim bus wired in reverse at the top, or stuck at 64) passes every

@@ -8,6 +8,16 @@ converted and read on dvalid (design review D1). Printed: fit_err_lsb,
 gain_err_pct, fs_v, zero_mv, power_uw (VDD and VREF over seven whole
 conversions), trim_code and code1..code8, vin1_mv..vin8_mv.
 
+Model against transistors (row model_agreement): before the ADC's run, the
+model's block runs are made here at the same corner, in the same folder
+(benches/modelbench.py: top-plate parasitic, comparator, sampling switch),
+and the model converts the same eight inputs with nominal capacitors (the
+transistor run has no mismatch draw), no noise (the transistor run has none:
+ngspice's devices are silent in transient) and no residual offset (the
+nominal comparator's offset after trim lies within half a trim step, about
+0.2 LSB, of a sign that the model does not know). Printed: model_code1..8
+and model_diff_lsb, the largest |code_i - model_code_i|.
+
 Sources: VDD through 0.5 ohm, VREF through 1 ohm and 1 nH, clock
 and rst_n through 50 ohm and 1 kohm with 0.2 ns and 1 ns edges, each input
 through 100 ohm with 2 ns edges. signoff runs it as a command bench:
@@ -37,6 +47,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import compbench  # noqa: E402
+import lagaz_model  # noqa: E402
+import modelbench  # noqa: E402
 import dcfit  # noqa: E402
 import readout  # noqa: E402
 
@@ -53,7 +65,7 @@ FAILED = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep t
 
 def environment():
     try:
-        return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("dir", "header", "netlist", "vdd", "vref", "vcm", "corner")}
+        return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("dir", "header", "netlist", "vdd", "vref", "vcm", "corner", "temp")}
     except KeyError as missing:
         sys.exit(f"adc: {missing} is not set: run this bench through signoff (signoff sim signoff/lagaz.toml adc)")
 
@@ -176,6 +188,14 @@ def main():
             netlist = compbench.netlist_with_offset(netlist, args.vos_mv, folder)
         except compbench.BenchError as err:
             sys.exit(f"adc: {err}")
+    model_codes = None
+    if args.vos_mv is None:
+        try:
+            array, params, _ = modelbench.block_parameters(env, folder)
+        except (compbench.BenchError, modelbench.cm.MeasureError, lagaz_model.ModelError) as err:
+            sys.exit(f"adc: model: {err}")
+        nominal = (lagaz_model.draw_side(array), lagaz_model.draw_side(array))
+        model_codes = [int(c) for c in lagaz_model.convert(vin, 0.0, array, nominal, params)]
     (folder / "lagaz_sar.vvp").unlink(missing_ok=True)
     (folder / "lagaz_sar.vvp").symlink_to(ROOT / "build" / "lagaz_sar.vvp")
     (folder / "lagaz_adc_top.spice").write_text(top_only(ROOT / "build" / "xschem" / "lagaz_adc.spice"))
@@ -214,6 +234,10 @@ def main():
     for i, (v, code) in enumerate(zip(vin, codes), 1):
         print(f"vin{i}_mv = {1e3 * v:.4f}")
         print(f"code{i} = {code}")
+    if model_codes is not None:
+        for i, code in enumerate(model_codes, 1):
+            print(f"model_code{i} = {code}")
+        print(f"model_diff_lsb = {max(abs(a - b) for a, b in zip(codes, model_codes))}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,270 @@
+"""Block runs that give the Lagaz model its parameters at one corner (benches
+model and adc). Each is a short ngspice run of the leaves as signoff gives
+them ($SIGNOFF_NETLIST) under the corner's models ($SIGNOFF_HEADER), in
+$SIGNOFF_DIR; nothing is read from another bench or kept between runs.
+
+1. Top-plate parasitic (model_cp): both arrays as in lagaz_adc (P: dn = hi,
+   up = lo; N: dn = lo, up = hi), each top plate loaded by its lagaz_boot and
+   one input of lagaz_comp (clock held high, en = 0, code 64; its az switches
+   hold the tops at its vcm tap until 15 ns). The boots sample vcm (through
+   100 ohm) and open at 120 ns; hi[8] rises at 150 ns through a kit buffer
+   (sg13g2_buf_2, as in the top). The differential step of the top plates,
+   dV = -VREF (C_P,dn8 + C_N,up8) / (C_side + Cp), gives
+       Cp / C_side = VREF (n_P + n_N) / (units |dV|) - 1
+   with the unit counts read from the lagaz_cdac netlist.
+2. Comparator (model_comp_noise, model_comp_tint): lagaz_comp's first stage in
+   evaluation (compbench.noise_deck: operating point and .noise at code 64):
+   gm_ratio r and tap spacing delta, so the trim step 2 delta r; the
+   input-referred density weighted by the first stage's integration,
+   |sinc(pi f t_int)|^2, and integrated (compmeasure.integrated_noise, as
+   trim_range does), with t_int from two strobes of the comparator bench
+   (strobe rising to the common mode of fn/fp at VDD/2). ngspice has no
+   periodic noise analysis: the comparator noise is an estimate.
+3. Sampling switch (model_boot): one lagaz_boot on one lagaz_cdac (the bottom
+   plates at their start levels, pins held low) with the conversion's smp
+   (high in cycles 1-5 of 16 at 16 MHz, through a kit sg13g2_buf_2), the input
+   a 468.75 kHz sine (15 cycles in 32 samples at 1 MS/s) of 0.44 V about vcm
+   through 100 ohm. The held top plate 30 ns after smp's fall (the b9 strobe
+   comes 31 ns after it) is read for 32 samples and fitted by least squares,
+   with u the source's value less vcm at smp's fall (50 % at the buffer's
+   input):
+       v_top - vcm = a0 + a1 u + a2 u^2 + a3 u^3 + tau du/dt
+   The fit's residual is printed; so is the third harmonic that a3 gives for
+   a differential sine of the run's amplitude (each side u = A/2 sin):
+       HD3 = a3 (A/2)^2 / (4 a1).
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import compbench as cb  # noqa: E402
+import compmeasure as cm  # noqa: E402
+import lagaz_model as lm  # noqa: E402
+
+PERIOD = 62.5e-9               # 16 MHz clock
+FRAME = 16 * PERIOD            # 1 MS/s
+BOOT_SAMPLES = 32
+BOOT_CYCLES = 15               # coherent: 32 distinct phases
+BOOT_AMP_V = 0.44              # single-ended, about -0.09 dB of a side's full swing
+T_SMP_FALL = 6 * PERIOD        # in each frame (the controller's cycle 6)
+T_HOLD_READ = 30e-9            # after it: the b9 strobe's edge is 31 ns after
+TINT_PLAN = ["A 0", "C 1", "W 2", "S 1 0 1000 2 1"]
+
+
+def netlist_text(env):
+    return Path(env["netlist"]).read_text()
+
+
+def _cdac_pins(prefix):
+    """lagaz_cdac's dn[8:0] up[8:0] as the nets `prefix`dn8 .. `prefix`up0."""
+    return " ".join([f"{prefix}dn{k}" for k in range(8, -1, -1)] + [f"{prefix}up{k}" for k in range(8, -1, -1)])
+
+
+def cp_deck(env):
+    vdd, vref, vcm = float(env["vdd"]), float(env["vref"]), float(env["vcm"])
+    # hi[k] drives P's dn[k] and N's up[k]; lo[k] P's up[k] and N's dn[k] (lagaz_adc).
+    p_pins = " ".join([f"hi{k}" for k in range(8, -1, -1)] + [f"lo{k}" for k in range(8, -1, -1)])
+    n_pins = " ".join([f"lo{k}" for k in range(8, -1, -1)] + [f"hi{k}" for k in range(8, -1, -1)])
+    idle = "\n".join([f"Vhi{k} hi{k} 0 DC 0" for k in range(8)] + [f"Vlo{k} lo{k} 0 DC 0" for k in range(9)])
+    return f"""* model_cp: top-plate parasitic of the arrays loaded as in lagaz_adc, at {env['corner']}
+.include "{env['header']}"
+.include "{env['netlist']}"
+Vsup vdd 0 DC {vdd}
+* VREF through 1 ohm and 1 nH, 20 pF on chip behind its damping resistor (as in lagaz_adc)
+Vref_s vref_s 0 DC {vref}
+Rref vref_s vref_l 1
+Lref vref_l vref 1n
+XRdref vref vref_dc 0 rsil w=8e-6 l=4e-6 m=1 b=0
+XCdref vref_dc 0 cap_cmim w=115e-6 l=115e-6 m=1
+* inputs at vcm through 100 ohm; smp high 20-120 ns, az high until 15 ns, each through a kit buffer
+Vinp vinp_s 0 DC {vcm}
+Rinp vinp_s vinp 100
+Vinn vinn_s 0 DC {vcm}
+Rinn vinn_s vinn 100
+Vsmp smp_c 0 PWL(0 0 20n 0 20.1n {vdd} 120n {vdd} 120.1n 0)
+Xbsmp smp smp_c vdd 0 sg13g2_buf_2
+Vaz az_c 0 PWL(0 {vdd} 15n {vdd} 15.1n 0)
+Xbaz az az_c vdd 0 sg13g2_buf_1
+* the comparator resting: clock held high, en = 0 (no strobe), code 64
+Vclk clk 0 DC {vdd}
+Ven en 0 DC 0
+Vt6 t6 0 DC {vdd}
+{chr(10).join(f'Vt{k} t{k} 0 DC 0' for k in range(6))}
+* hi[8] rises at 150 ns through a kit buffer; the other lines held low
+Vhi8 hi8_c 0 PWL(0 0 149.95n 0 150.05n {vdd})
+Xbhi8 hi8 hi8_c vdd 0 sg13g2_buf_2
+{idle}
+Xbootp vinp topp smp vdd 0 lagaz_boot
+Xbootn vinn topn smp vdd 0 lagaz_boot
+Xdacp topp {p_pins} vref vdd 0 lagaz_cdac
+Xdacn topn {n_pins} vref vdd 0 lagaz_cdac
+.nodeset v(outp)=0 v(outn)={vdd}
+Xcomp topp topn clk en az t6 t5 t4 t3 t2 t1 t0 outp outn vref vdd 0 lagaz_comp
+.control
+save v(topp) v(topn) v(vref)
+tran 0.5n 310n 0 2n
+meas tran dp0 find v(topp) at=149n
+meas tran dn0 find v(topn) at=149n
+meas tran dp1 find v(topp) at=300n
+meas tran dn1 find v(topn) at=300n
+meas tran vref1 find v(vref) at=300n
+let step_diff = (dp1 - dn1) - (dp0 - dn0)
+print step_diff vref1
+echo "BENCH_DONE"
+.endc
+.end
+"""
+
+
+def cp_figures(env, run_dir, array):
+    """Cp of one side in farads, the differential step (V) and Cp/C_side."""
+    text = cb.run_ngspice(cp_deck(env), run_dir, "model_cp")
+    step = cb.figure(text, "step_diff")
+    vref = cb.figure(text, "vref1")
+    moved = sum(len(g.areas_um2) for g in array.by_pin("dn", 8)) + sum(len(g.areas_um2) for g in array.by_pin("up", 8))
+    if not step < 0:
+        raise cb.BenchError(f"model_cp: hi[8] moved the tops by {step:+.4g} V: P must fall against N")
+    ratio = vref * moved / (array.units * abs(step)) - 1
+    if not 0 <= ratio < 0.2:
+        raise cb.BenchError(f"model_cp: Cp/C_side = {ratio:.4g} from a step of {step:.4g} V")
+    c_side = lm.draw_side(array).c_side_f
+    return ratio * c_side, step, ratio
+
+
+def comparator_figures(env, run_dir):
+    """(noise rms V, trim step V, t_int s, gm_ratio, delta V)."""
+    ctl = "\n".join([
+        "let cmfp = (v(xdut.fn) + v(xdut.fp)) / 2",
+        f"meas tran t_strobe when v(xdut.strobe)={float(env['vdd']) / 2:.4f} rise=1",
+        f"meas tran t_cm when cmfp={float(env['vdd']) / 2:.4f} fall=1",
+        "let tint = t_cm - t_strobe",
+        "print tint",
+    ])
+    text, _, _ = cb.run_plan(env, run_dir, "model_comp_tint", TINT_PLAN, control_extra=ctl,
+                             save_extra="v(xdut.strobe) v(xdut.fn) v(xdut.fp)")
+    tint = cb.figure(text, "tint")
+    if not 0 < tint < 31e-9:
+        raise cb.BenchError(f"integration time {tint} s out of the strobe window")
+    text = cb.run_ngspice(cb.noise_deck(env), run_dir, "model_comp_noise")
+    gm_ratio = cb.figure(text, "gm_ratio")
+    delta = cb.figure(text, "v(xdut.trim_p)") - cb.figure(text, "v(xdut.trim_n)")
+    spec = cb.read_columns(Path(run_dir, "noise_in.txt"), 2)
+    noise = cm.integrated_noise(spec[:, 0], spec[:, 1], tint)
+    if not (0 < gm_ratio < 2 and 0 < delta < 5e-3 and 0 < noise < 5e-3):
+        raise cb.BenchError(f"comparator: gm_ratio {gm_ratio}, delta {delta} V, noise {noise} V")
+    return noise, 2 * delta * gm_ratio, tint, gm_ratio, delta
+
+
+def boot_times():
+    """Sampling instants (smp's fall) of the fitted frames, and the read times."""
+    t_s = np.array([(i + 1) * FRAME + T_SMP_FALL for i in range(BOOT_SAMPLES)])
+    return t_s, t_s + T_HOLD_READ
+
+
+def boot_deck(env):
+    vdd, vref, vcm = float(env["vdd"]), float(env["vref"]), float(env["vcm"])
+    f_in = BOOT_CYCLES / (BOOT_SAMPLES * FRAME)
+    frames = BOOT_SAMPLES + 1
+    points = [(0.0, 0.0)]
+    for i in range(frames):
+        t0 = i * FRAME
+        points += [(t0 + PERIOD - 50e-12, 0.0), (t0 + PERIOD + 50e-12, vdd),
+                   (t0 + T_SMP_FALL - 50e-12, vdd), (t0 + T_SMP_FALL + 50e-12, 0.0)]
+    _, t_read = boot_times()
+    meas = "\n".join(f"meas tran h{i} find v(top) at={t:.6e}" for i, t in enumerate(t_read))
+    prints = " ".join(f"h{i}" for i in range(BOOT_SAMPLES))
+    return f"""* model_boot: held value of lagaz_boot on one lagaz_cdac, near-Nyquist sine, at {env['corner']}
+.include "{env['header']}"
+.include "{env['netlist']}"
+Vsup vdd 0 DC {vdd}
+Vref vref 0 DC {vref}
+* {f_in / 1e3:.2f} kHz, {BOOT_AMP_V} V about vcm, through 100 ohm
+Vin vin_s 0 SIN({vcm} {BOOT_AMP_V} {f_in:.6e} 0 0 0)
+Rin vin_s vin 100
+* smp as the controller drives it: high in cycles 1-5 of each frame, through a kit buffer
+Vsmp smp_c 0 {cb.pwl(points)}
+Xbsmp smp smp_c vdd 0 sg13g2_buf_2
+Xboot vin top smp vdd 0 lagaz_boot
+* the array with its pins low: bottom plates at their start levels
+Vlow low 0 DC 0
+Xdac top {' '.join(['low'] * 18)} vref vdd 0 lagaz_cdac
+.control
+save v(top) v(vin)
+tran 0.2n {frames * FRAME:.6e} 0 2n
+{meas}
+print {prints}
+echo "BENCH_DONE"
+.endc
+.end
+"""
+
+
+def boot_fit(u, du, held):
+    """Least-squares fit held = a0 + a1 u + a2 u^2 + a3 u^3 + tau du; returns
+    (coefficients, rms residual)."""
+    u, du, held = (np.asarray(x, dtype=float) for x in (u, du, held))
+    basis = np.column_stack([np.ones_like(u), u, u ** 2, u ** 3, du])
+    if basis.shape[0] < 2 * basis.shape[1]:
+        raise cb.BenchError(f"boot fit: {basis.shape[0]} samples for 5 terms")
+    scale = np.max(np.abs(basis), axis=0)        # columns to one scale (du/dt is ~1e6 V/s)
+    if not np.all(scale > 0):
+        raise cb.BenchError("boot fit: a term is zero at every sample")
+    coef, *_ = np.linalg.lstsq(basis / scale, held, rcond=None)
+    coef = coef / scale
+    residual = held - basis @ coef
+    return tuple(float(c) for c in coef), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def boot_figures(env, run_dir):
+    text = cb.run_ngspice(boot_deck(env), run_dir, "model_boot")
+    vcm = float(env["vcm"])
+    held = np.array([cb.figure(text, f"h{i}") for i in range(BOOT_SAMPLES)]) - vcm
+    t_s, _ = boot_times()
+    w = 2 * math.pi * BOOT_CYCLES / (BOOT_SAMPLES * FRAME)
+    u = BOOT_AMP_V * np.sin(w * t_s)
+    du = BOOT_AMP_V * w * np.cos(w * t_s)
+    coef, rms = boot_fit(u, du, held)
+    a1, a3 = coef[1], coef[3]
+    if not 0.8 < a1 < 1.05:
+        raise cb.BenchError(f"boot fit: gain {a1:.4g}")
+    hd3 = abs(a3) * (BOOT_AMP_V / 2) ** 2 / (4 * a1)
+    return coef, rms, 20 * math.log10(max(hd3, 1e-12))
+
+
+def block_parameters(env, run_dir, vos_v=0.0):
+    """Runs the three block runs at env's corner; returns (array, Params,
+    figures). The residual offset is left at vos_v: the caller draws it
+    within +-step/2."""
+    array = lm.read_array(netlist_text(env))
+    cp_f, step_diff, cp_ratio = cp_figures(env, run_dir, array)
+    noise, trim_step, tint, gm_ratio, delta = comparator_figures(env, run_dir)
+    coef, rms, hd3_db = boot_figures(env, run_dir)
+    params = lm.Params(vref_v=float(env["vref"]), vcm_v=float(env["vcm"]), cp_f=cp_f,
+                       temp_c=float(env["temp"]), noise_cmp_v=noise, vos_v=vos_v, boot=coef)
+    c_tot = lm.draw_side(array).c_side_f + cp_f
+    figures = {
+        "cp_pct": 100 * cp_ratio,
+        "cp_ff": cp_f * 1e15,
+        "c_side_pf": (c_tot - cp_f) * 1e12,
+        "msb_step_mv": step_diff * 1e3,
+        "noise_comp_uv": noise * 1e6,
+        "tint_ns": tint * 1e9,
+        "gm_ratio": gm_ratio,
+        "delta_mv": delta * 1e3,
+        "step_mv": trim_step * 1e3,
+        "ktc_uv": lm.ktc_rms_v(c_tot, params.temp_c) * 1e6,
+        "boot_gain": coef[1],
+        "boot_a2_per_v": coef[2],
+        "boot_a3_per_v2": coef[3],
+        "boot_offset_mv": coef[0] * 1e3,
+        "boot_tau_ps": coef[4] * 1e12,
+        "boot_fit_rms_uv": rms * 1e6,
+        "boot_hd3_db": hd3_db,
+    }
+    return array, params, figures

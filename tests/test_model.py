@@ -1,0 +1,181 @@
+"""Tests of the Lagaz model (model/lagaz_model.py) and of the sampling
+switch's fit (benches/modelbench.py), with known answers; no simulator runs.
+Inputs: tests/cases/cdac_small.spice and cdac_small_swapped.spice (written by
+tests/cases/make_cdac_netlists.py)."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import lagaz_model as lm  # noqa: E402
+import measure  # noqa: E402
+import modelbench  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VREF, VCM = 0.9, 0.6
+
+
+def ideal_array(top_bit=8):
+    """Two halves of 2^top_bit .. 1 units and a dummy each, drivers as lagaz_cdac's."""
+    groups = []
+    for k in range(top_bit, -1, -1):
+        groups.append(lm.Group(f"ba{k}", ("dn", k), 1, [1.3225] * 2 ** k, [4.6] * 2 ** k))
+        groups.append(lm.Group(f"bb{k}", ("up", k), 0, [1.3225] * 2 ** k, [4.6] * 2 ** k))
+    groups.append(lm.Group("vref", None, 1, [1.3225], [4.6]))
+    groups.append(lm.Group("vss", None, 0, [1.3225], [4.6]))
+    return lm.ArrayNetlist(groups, 2 ** (top_bit + 2))
+
+
+def nominal(array):
+    return lm.draw_side(array), lm.draw_side(array)
+
+
+def test_ideal_array_gives_ideal_codes():
+    array = ideal_array()
+    params = lm.Params(VREF, VCM, cp_f=0.0)
+    lsb = 2 * VREF / 1024
+    k = np.arange(-512, 512)
+    codes = lm.convert((k + 0.5) * lsb, 0.0, array, nominal(array), params)
+    assert list(codes) == list(k + 512)
+    # just below and just above each transition (511/512 at 0 V)
+    t = np.arange(-511, 512) * lsb
+    assert list(lm.convert(t - 1e-6, 0.0, array, nominal(array), params)) == list(np.arange(0, 1023))
+    assert list(lm.convert(t + 1e-6, 0.0, array, nominal(array), params)) == list(np.arange(1, 1024))
+
+
+def test_ideal_array_sndr_through_measure():
+    array = ideal_array()
+    params = lm.Params(VREF, VCM, cp_f=0.0)
+    fs = lm.full_scale_v(array, params)
+    assert fs == pytest.approx(0.9, rel=1e-12)
+    vin, slope = lm.coherent_sine(4096, 2039, fs * 10 ** (-0.09 / 20), 1e6)
+    figs = measure.sine_figures(lm.convert(vin, slope, array, nominal(array), params), bits=10, cycles=2039)
+    assert 61.9 <= figs["sndr_db"] <= 62.0
+
+
+def test_known_cp_gives_known_full_scale():
+    array = ideal_array()
+    c_side = lm.draw_side(array).c_side_f
+    params = lm.Params(VREF, VCM, cp_f=0.015 * c_side)
+    fs = lm.full_scale_v(array, params)
+    assert fs == pytest.approx(0.9 / 1.015, rel=1e-12)
+    # the transitions follow: +-511 LSB of that full scale are the last ones
+    lsb = fs / 512
+    assert lm.convert([511 * lsb - 1e-6, 511 * lsb + 1e-6], 0.0, array, nominal(array), params).tolist() == [1022, 1023]
+    assert lm.convert([-511 * lsb - 1e-6, -511 * lsb + 1e-6], 0.0, array, nominal(array), params).tolist() == [0, 1]
+    # an input at the ideal (Cp = 0) 1000th transition reads about 1.5 % lower
+    code = int(lm.convert([488 * 2 * VREF / 1024 + 1e-6], 0.0, array, nominal(array), params)[0])
+    assert code == 512 + math.floor(488 * 1.015)
+
+
+def test_ktc_rms_known_value():
+    assert lm.ktc_rms_v(1e-12, 27.0) == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / 1e-12), rel=1e-12)
+    assert lm.ktc_rms_v(1e-12, 27.0) == pytest.approx(64.37e-6, rel=1e-3)
+
+
+def test_ktc_noise_in_the_conversion():
+    """An input one rms of the differential kT/C noise above a transition reads
+    the upper code with probability Phi(1) = 0.841 (each side sqrt(kT/C))."""
+    array = ideal_array()
+    params = lm.Params(VREF, VCM, cp_f=0.0, temp_c=27.0)
+    sigma = math.sqrt(2) * lm.ktc_rms_v(lm.draw_side(array).c_side_f, 27.0)
+    lsb = 2 * VREF / 1024
+    vin = np.full(40000, 100 * lsb + sigma)
+    codes = lm.convert(vin, 0.0, array, nominal(array), params, np.random.default_rng(5))
+    assert set(codes.tolist()) <= {611, 612}
+    assert np.mean(codes == 612) == pytest.approx(0.8413, abs=0.006)
+
+
+def test_comparator_offset_moves_transitions():
+    array = ideal_array()
+    lsb = 2 * VREF / 1024
+    params = lm.Params(VREF, VCM, cp_f=0.0, vos_v=0.3 * lsb)
+    # the comparator adds vos to its input: the 0 V transition moves to -0.3 LSB
+    assert lm.convert([-0.2 * lsb, -0.4 * lsb], 0.0, array, nominal(array), params).tolist() == [512, 511]
+
+
+def test_read_array_small_netlist():
+    array = lm.read_array((CASES / "cdac_small.spice").read_text(), "cdac_small")
+    assert array.units == 64 and array.bits == 6
+    for k in range(5):
+        (a,), (b,) = array.by_pin("dn", k), array.by_pin("up", k)
+        assert (a.net, a.start, len(a.areas_um2)) == (f"ba{k}", 1, 2 ** k)
+        assert (b.net, b.start, len(b.areas_um2)) == (f"bb{k}", 0, 2 ** k)
+    assert sorted((g.net, g.start) for g in array.groups if g.pin is None) == [("vref", 1), ("vss", 0)]
+    assert array.groups[0].areas_um2[0] == pytest.approx(1.3225)
+
+
+def test_swapped_weights_read_and_hurt():
+    good = lm.read_array((CASES / "cdac_small.spice").read_text(), "cdac_small")
+    bad = lm.read_array((CASES / "cdac_small_swapped.spice").read_text(), "cdac_small")
+    assert len(bad.by_pin("dn", 3)[0].areas_um2) == 4
+    assert len(bad.by_pin("dn", 2)[0].areas_um2) == 8
+    assert len(bad.by_pin("up", 3)[0].areas_um2) == 8
+    params = lm.Params(VREF, VCM, cp_f=0.0)
+    fs = lm.full_scale_v(good, params)
+    assert lm.full_scale_v(bad, params) == pytest.approx(fs)
+    out = {}
+    for name, array in (("good", good), ("bad", bad)):
+        ramp, zero = lm.ramp(fs, 64, bits=6)
+        dnl, _ = measure.histogram_dnl_inl(lm.convert(ramp, zero, array, nominal(array), params), bits=6, kind="ramp")
+        vin, slope = lm.coherent_sine(1024, 509, fs * 10 ** (-0.09 / 20), 1e6)
+        sndr = measure.sine_figures(lm.convert(vin, slope, array, nominal(array), params), bits=6, cycles=509)["sndr_db"]
+        out[name] = (float(np.max(np.abs(dnl))), sndr)
+    assert out["good"][0] < 0.05
+    assert out["bad"][0] > 0.9
+    assert out["good"][1] == pytest.approx(6.02 * 6 + 1.76, abs=0.5)
+    assert out["bad"][1] < out["good"][1] - 3
+
+
+def test_mismatch_draws_have_the_kit_sigma():
+    """Each unit its own draw: a group of n units of area A has a relative
+    sigma of 1 %/sqrt(A)/sqrt(n)."""
+    array = ideal_array()
+    rng = np.random.default_rng(11)
+    msb = [i for i, g in enumerate(array.groups) if g.pin == ("dn", 8)][0]
+    lsb = [i for i, g in enumerate(array.groups) if g.pin == ("dn", 0)][0]
+    c_u = lm.unit_capacitance_f(1.3225, 4.6)
+    draws = [lm.draw_side(array, rng) for _ in range(3000)]
+    rel_msb = np.std([d.caps_f[msb] for d in draws]) / (256 * c_u)
+    rel_lsb = np.std([d.caps_f[lsb] for d in draws]) / c_u
+    assert rel_lsb == pytest.approx(0.01 / math.sqrt(1.3225), rel=0.06)
+    assert rel_msb == pytest.approx(0.01 / math.sqrt(1.3225) / 16, rel=0.06)
+
+
+def test_held_value_of_the_switch_fit():
+    params = lm.Params(VREF, VCM, cp_f=0.0, boot=(1e-3, 0.99, 0.02, -0.05, 2e-9))
+    assert lm.held_v(0.2, 1e5, params) == pytest.approx(1e-3 + 0.198 + 0.02 * 0.04 - 0.05 * 0.008 + 2e-4)
+
+
+def test_boot_fit_recovers_known_terms():
+    t = np.arange(32) * 1e-6 + 375e-9
+    w = 2 * math.pi * 15 / 32e-6
+    u, du = 0.44 * np.sin(w * t), 0.44 * w * np.cos(w * t)
+    truth = (-3e-3, 0.9989, 1.3e-3, -1.2e-3, -1.0e-9)
+    held = truth[0] + truth[1] * u + truth[2] * u ** 2 + truth[3] * u ** 3 + truth[4] * du
+    coef, rms = modelbench.boot_fit(u, du, held)
+    assert coef == pytest.approx(truth, rel=1e-6, abs=1e-12)
+    assert rms < 1e-12
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing\n", "no complete .subckt"),
+    (".subckt cdac_small top dn[0] up[0] vref vdd vss\nXC0 top b0 cap_cmim w=1.15u l=1.15u m=2\n.ends\n", "m=2"),
+    (".subckt cdac_small top dn[0] up[0] vref vdd vss\nXC0 top b0 cap_cmim w=1.15u l=1.15u m=1\n.ends\n", "not driven by one inverter"),
+])
+def test_garbled_netlists_fail(text, message):
+    with pytest.raises(lm.ModelError, match=message.replace("[", r"\[")):
+        lm.read_array(text, "cdac_small")
+
+
+def test_one_pin_on_two_nets_fails():
+    text = (CASES / "cdac_small.spice").read_text().replace("XMPA2 ba2 dn[2]", "XMPA2 ba2 dn[3]").replace(
+        "XMNA2 ba2 dn[2]", "XMNA2 ba2 dn[3]")
+    with pytest.raises(lm.ModelError, match="drives two nets"):
+        lm.read_array(text, "cdac_small")

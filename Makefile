@@ -63,3 +63,10 @@ crossings: netlists
 
 history: netlists
 	signoff sim benches/trim_history.toml trim_history --corner tt --samples 3 -j 3 --out build/history
+
+# The model's datasheet curve (outside CI): the model bench at tt, then its SNDR
+# against amplitude from that run's block figures; writes doc/model_sndr_amplitude.png.
+.PHONY: model-plot
+model-plot: netlists
+	signoff sim signoff/lagaz.toml model --corner tt --out build/model_plot
+	$(PYTHON) benches/model_plot.py build/model_plot/spec/model/tt doc/model_sndr_amplitude.png

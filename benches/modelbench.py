@@ -21,8 +21,10 @@ $SIGNOFF_DIR; nothing is read from another bench or kept between runs.
    (strobe rising to the common mode of fn/fp at VDD/2). ngspice has no
    periodic noise analysis: the comparator noise is an estimate.
 3. Sampling switch (model_boot): one lagaz_boot on one lagaz_cdac (the bottom
-   plates at their start levels, pins held low) with the conversion's smp
-   (high in cycles 1-5 of 16 at 16 MHz, through a kit sg13g2_buf_2), the input
+   plates at their start levels, pins held low) and lagaz_comp's az switch
+   (its devices copied from its netlist) with the conversion's smp and az
+   (smp high in cycles 1-5 of 16 at 16 MHz, through a kit sg13g2_buf_2; az
+   in cycle 0, the top plate to vcm), the input
    a 468.75 kHz sine (15 cycles in 32 samples at 1 MS/s) of 0.44 V about vcm
    through 100 ohm. The held top plate 30 ns after smp's fall (the b9 strobe
    comes 31 ns after it) is read for 32 samples and fitted by least squares,
@@ -167,15 +169,35 @@ def boot_times():
     return t_s, t_s + T_HOLD_READ
 
 
+def az_switch(env):
+    """lagaz_comp's az switch on inp, as its netlist has it: every MOS of the
+    subcircuit between inp and vcm, copied with inp on the node `top` and the
+    subcircuit's other nets on the deck's (az, azb, vcm, vdd, 0)."""
+    body, _ = lm.subckt_lines(netlist_text(env), "lagaz_comp")
+    nets = {"inp": "top", "vss": "0"}
+    out = []
+    for words in body:
+        if words[0][0] in "xXmM" and "mos" in " ".join(words).lower() and {words[1], words[3]} == {"inp", "vcm"}:
+            terminals = [nets.get(w, w) for w in words[1:5]]
+            if not set(terminals) <= {"top", "az", "azb", "vcm", "vdd", "0"}:
+                raise cb.BenchError(f"az switch {words[0]}: nets {terminals}")
+            out.append(" ".join([f"{words[0]}_az"] + terminals + words[5:]))
+    if not out:
+        raise cb.BenchError("lagaz_comp has no MOS between inp and vcm (its az switch)")
+    return "\n".join(out)
+
+
 def boot_deck(env):
     vdd, vref, vcm = float(env["vdd"]), float(env["vref"]), float(env["vcm"])
     f_in = BOOT_CYCLES / (BOOT_SAMPLES * FRAME)
     frames = BOOT_SAMPLES + 1
-    points = [(0.0, 0.0)]
+    points, az = [(0.0, 0.0)], [(0.0, vdd)]
     for i in range(frames):
         t0 = i * FRAME
         points += [(t0 + PERIOD - 50e-12, 0.0), (t0 + PERIOD + 50e-12, vdd),
                    (t0 + T_SMP_FALL - 50e-12, vdd), (t0 + T_SMP_FALL + 50e-12, 0.0)]
+        az += [(t0 + PERIOD - 50e-12, vdd), (t0 + PERIOD + 50e-12, 0.0),
+               (t0 + FRAME - 50e-12, 0.0), (t0 + FRAME + 50e-12, vdd)]
     _, t_read = boot_times()
     meas = "\n".join(f"meas tran h{i} find v(top) at={t:.6e}" for i, t in enumerate(t_read))
     prints = " ".join(f"h{i}" for i in range(BOOT_SAMPLES))
@@ -191,6 +213,14 @@ Rin vin_s vin 100
 Vsmp smp_c 0 {cb.pwl(points)}
 Xbsmp smp smp_c vdd 0 sg13g2_buf_2
 Xboot vin top smp vdd 0 lagaz_boot
+* lagaz_comp's az switch on the top plate (its devices as in its netlist), to vcm from a
+* 0.6 V source: az high in cycle 0 of each frame, as the controller's az, with azb from
+* a kit inverter; it is also the top plate's DC path at the operating point
+Vcm vcm 0 DC {vcm}
+Vaz az_c 0 {cb.pwl(az)}
+Xbaz az az_c vdd 0 sg13g2_buf_1
+Xiaz azb az vdd 0 sg13g2_inv_1
+{az_switch(env)}
 * the array with its pins low: bottom plates at their start levels
 Vlow low 0 DC 0
 Xdac top {' '.join(['low'] * 18)} vref vdd 0 lagaz_cdac

@@ -12,8 +12,10 @@ Fix: each column is scaled to its largest magnitude before the solve and the
 coefficients scaled back (benches/modelbench.py, boot_fit); the test then
 recovers every term to 1e-6 and leaves no residual.
 
-The fit's residual on the transistor runs is not zero: 49 uV rms at tt, 117
-at ss_cold, 95 at ss_hot, 31 at ff_hot, against 5 uV at tt when the same run
-has one cycle of the sine in its 32 samples (31 kHz). What the near-Nyquist
-run has beyond the five terms (for instance an error in the product of
-value and slope) is not in the model; 117 uV is 0.07 LSB on one side.
+The fit's residual on the transistor runs is not zero: 51.6 uV rms at tt,
+124.1 at ss_cold, 100.8 at ss_hot, 31.5 at ff_hot (`signoff sim` runs of the
+model bench), against 5 uV at tt when the run has one cycle of the sine in
+its 32 samples (31 kHz; a run before the az switch was added to the deck).
+What the near-Nyquist run has beyond the five terms (for instance an error
+in the product of value and slope) is not in the model; 124 uV is 0.07 LSB
+on one side.

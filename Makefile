@@ -74,3 +74,10 @@ flow:
 flow-plot: flow
 	GDS=build/flow/results/ihp-sg13g2/lagaz_sar/base/6_final.gds PNG=doc/lagaz_sar_layout.png WIDTH=600 HEIGHT=600 \
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
+
+# The model's datasheet curve (outside CI): the model bench at tt, then its SNDR
+# against amplitude from that run's block figures; writes doc/model_sndr_amplitude.png.
+.PHONY: model-plot
+model-plot: netlists
+	signoff sim signoff/lagaz.toml model --corner tt --out build/model_plot
+	$(PYTHON) benches/model_plot.py build/model_plot/spec/model/tt doc/model_sndr_amplitude.png

@@ -57,7 +57,7 @@ build/gds/lagaz_comp.gds: layout/lagaz_comp.py build/xschem/lagaz_comp.spice
 # Outside `make`, `make test` and CI, each run once by hand on 3 threads.
 # crossings: the corners outside the locked four (hours); writes doc/crossings.md.
 # history: the comparator's residual offset after four histories of its code, 3 samples at tt.
-.PHONY: crossings history
+.PHONY: crossings history plots
 crossings: netlists
 	$(PYTHON) benches/crossings.py -j 3
 
@@ -75,9 +75,9 @@ flow-plot: flow
 	GDS=build/flow/results/ihp-sg13g2/lagaz_sar/base/6_final.gds PNG=doc/lagaz_sar_layout.png WIDTH=600 HEIGHT=600 \
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
 
-# The model's datasheet curve (outside CI): the model bench at tt, then its SNDR
-# against amplitude from that run's block figures; writes doc/model_sndr_amplitude.png.
-.PHONY: model-plot
-model-plot: netlists
-	signoff sim signoff/lagaz.toml model --corner tt --out build/model_plot
-	$(PYTHON) benches/model_plot.py build/model_plot/spec/model/tt doc/model_sndr_amplitude.png
+# The datasheet's plots (doc/offset_histogram.png, sndr_amplitude.png, sndr_frequency.png,
+# dnl_inl.png), generated from the results of a whole `signoff run signoff/lagaz.toml`
+# in build/signoff/lagaz; RUN names that run in each plot (make plots RUN=C). Needs matplotlib.
+plots:
+	@test -n "$(RUN)" || { echo "make plots RUN=<the run's name>"; exit 1; }
+	$(PYTHON) doc/plots.py --run $(RUN)

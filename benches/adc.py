@@ -6,7 +6,7 @@ with the first input already present (design review D6), then eight DC
 inputs spread over +-0.8 V, each in the middle of a nominal code, are
 converted and read on dvalid (design review D1). Printed: fit_err_lsb,
 gain_err_pct, fs_v, zero_mv, power_uw (VDD and VREF over seven whole
-conversions), trim_code and code1..code8, vin1_mv..vin8_mv.
+conversions; power_vdd_uw and power_vref_uw apart), trim_code and code1..code8, vin1_mv..vin8_mv.
 
 Model against transistors (row model_agreement): before the ADC's run, the
 model's block runs are made here at the same corner, in the same folder
@@ -230,6 +230,8 @@ def main():
     if args.vos_mv is not None:
         print(f"extra_offset_mv = {args.vos_mv:.3f}")
     print(f"power_uw = {1e6 * power:.3f}")
+    print(f"power_vdd_uw = {1e6 * figure(text, 'e_vdd') / window:.3f}")
+    print(f"power_vref_uw = {1e6 * figure(text, 'e_vref') / window:.3f}")
     print(f"trim_code = {trim}")
     for i, (v, code) in enumerate(zip(vin, codes), 1):
         print(f"vin{i}_mv = {1e3 * v:.4f}")

@@ -44,9 +44,13 @@ that CI makes.
      - breaks sndr if the stimulus is +-0.9 V
      - A full-scale input is the converter's own full scale; the sndr bench
        drives -0.09 dB of it.
-     - Bench ``adc`` prints ``fs_v`` (the converter's own full scale from
-       the fitted line). Not covered yet: the model and its sndr bench are
-       not built.
+     - Bench ``model`` (row sndr, every corner) measures each corner's own
+       full scale from its top-plate parasitic, drives -0.09 dB of it and
+       prints ``fs_v`` and ``amp_v`` beside ``sndr_db``; bench ``adc``
+       prints ``fs_v`` from the line fitted to its eight codes. The
+       datasheet's SNDR against amplitude (``doc/plots.py``, from the
+       model bench's figures of a whole signoff run) shows a +-0.9 V sine
+       clipping. Figures in the README, run C.
    * - D3
      - The trim range is capped by the nulling pair's large-signal limit,
        r*2/(gm/Id)_main: 13-27 mV with r = 1/4 at ss_cold.

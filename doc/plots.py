@@ -222,12 +222,16 @@ def sndr_curves(results, run, out):
             vin, slope = lm.coherent_sine(bench.SINE_SAMPLES, bench.SINE_CYCLES, fs * 10 ** (a_db / 20), bench.F_SAMPLE)
             by_amp.append(lowest_sndr(array, params, draws, vin, slope, bench.SINE_CYCLES))
         ax_a.plot(amps_db, by_amp, "o-", ms=2.5, label=corner)
+        clip_db = 20 * np.log10(params.vref_v / fs)       # a +-VREF (0.9 V) sine
+        vin, slope = lm.coherent_sine(bench.SINE_SAMPLES, bench.SINE_CYCLES, params.vref_v, bench.F_SAMPLE)
+        at_vref = lowest_sndr(array, params, draws, vin, slope, bench.SINE_CYCLES)
         by_f = []
         for cycles in cycles_list:
             vin, slope = lm.coherent_sine(bench.SINE_SAMPLES, cycles, fs * 10 ** (bench.AMP_DB / 20), bench.F_SAMPLE)
             by_f.append(lowest_sndr(array, params, draws, vin, slope, cycles))
         ax_f.plot([c / bench.SINE_SAMPLES * 1e3 for c in cycles_list], by_f, "o-", ms=3, label=corner)
         print(f"{corner}: sndr at -0.09 dB {by_amp[list(amps_db).index(-0.09)]:.2f} dB, "
+              f"at +-{params.vref_v:g} V (+{clip_db:.2f} dB) {at_vref:.2f} dB, "
               f"over frequency {min(by_f):.2f} to {max(by_f):.2f} dB")
     ax_a.axhline(57, ls=":", color="red")
     ax_a.set_xlabel("amplitude, dB of the corner's own full scale (497.8 kHz)")

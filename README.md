@@ -26,8 +26,13 @@ SAR register for the offset search.
 The comparator core is drawn (one KLayout script, clean under the kit's
 DRC and matched by LVS) and its decision time is signed off on its
 extracted netlist; the whole-ADC and comparator benches still simulate its
-schematic, and the rest is schematics on transistors. See the table for
-what is met and what is still open.
+schematic, and the rest is schematics on transistors. A Python model
+(capacitor mismatch, kT/C, comparator noise, residual offset and the
+sampling switch, with its parameters from block simulations at the same
+corner) judges SNDR and DNL and is compared with the transistors on the
+whole ADC's codes; the controller has a self-checking bench, a reset test
+and a routed layout from the kit's stock OpenROAD flow. The datasheet is
+doc/datasheet.md. See the table for what is met and what is still open.
 
 ## Block diagram
 
@@ -52,10 +57,14 @@ what is met and what is still open.
 Sources: `xschem/` (one schematic and symbol a block, edited as
 schematics; `lagaz_adc.sch` is the top), `rtl/` (the controller, its
 d_cosim wrapper), `layout/` (the comparator core's KLayout script and the
-script of its picture, doc/lagaz_comp_layout.png), `benches/` (ngspice
-decks and command benches), `model/` (measurement code), `signoff/`
-(configurations, the locked limits, the pending list), `tests/` (tests,
-planted faults), `doc/` (design review, notes, crossings).
+script of the layout pictures), `flow/` (the controller's configuration of
+the kit's stock OpenROAD flow, its constraints and its one script),
+`benches/` (ngspice decks and command benches, the model's block runs, the
+logic and flow benches), `model/` (the behavioural model `lagaz_model.py`
+and the measurement code `measure.py`, `dcfit.py`, `readout.py`),
+`signoff/` (configurations, the locked limits, the pending list), `tests/`
+(tests, their cases, planted faults), `doc/` (datasheet, design review,
+notes, crossings, `plots.py` and the plots it generates).
 
 ## Results
 

@@ -77,7 +77,7 @@ flow-plot: flow
 
 # The datasheet's plots (doc/offset_histogram.png, sndr_amplitude.png, sndr_frequency.png,
 # dnl_inl.png), generated from the results of a whole `signoff run signoff/lagaz.toml`
-# in build/signoff/lagaz; RUN names that run in each plot (make plots RUN=C). Needs matplotlib.
+# in build/signoff/lagaz; RUN names that run in each plot (make plots RUN=D). Needs matplotlib.
 plots:
 	@test -n "$(RUN)" || { echo "make plots RUN=<the run's name>"; exit 1; }
 	$(PYTHON) doc/plots.py --run $(RUN)

@@ -50,7 +50,7 @@ that CI makes.
        prints ``fs_v`` from the line fitted to its eight codes. The
        datasheet's SNDR against amplitude (``doc/plots.py``, from the
        model bench's figures of a whole signoff run) shows a +-0.9 V sine
-       clipping. Figures in the README, run C.
+       clipping. Figures in the README and the datasheet, run D.
    * - D3
      - The trim range is capped by the nulling pair's large-signal limit,
        r*2/(gm/Id)_main: 13-27 mV with r = 1/4 at ss_cold.

@@ -186,7 +186,10 @@ corners 45, `adc_vos_pos` and `adc_vos_neg` 13 each, `model` 7, `cdac_step`
 6, `boot_stress` 3, `flow` 3, `comp_tdec` 1, `logic` under a second; the
 planted faults' reruns 80 (of which `trim_range` faulted and clean 71). The
 clean-clone run of commit 2de2ddf, with the same benches, took 88.7
-minutes and 525 CPU-minutes. Both over the binding budget: open in
+minutes and 525 CPU-minutes, and that of commit 7accddf (run D's code
+with this README and the datasheet) 75.8 minutes and 474 CPU-minutes
+(user 28,354 s, system 104 s; both configurations SIGNOFF PASS); the
+spread between runs of the same benches on this machine is not traced. Both over the binding budget: open in
 `signoff/pending` (ci_cpu_budget). The comparator benches' largest
 transient step went from 5 to 2 ns in commit b52d1ec (three searches had
 stopped with "timestep too small" at a clock edge,

@@ -54,6 +54,17 @@ build/gds/lagaz_comp.gds: layout/lagaz_comp.py build/xschem/lagaz_comp.spice
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lagaz_comp.py
 
+# The drawn core's netlist that both configurations simulate (their `extracted`): Magic's
+# capacitance extraction, which `signoff extract` runs after matching the layout to the
+# schematic (pex= leaves the configuration's own netlist out), with its couplings under
+# 0.1 fF grounded (layout/ground_coupling.py). Seconds.
+.PHONY: pex
+build: pex
+pex: build/pex/lagaz_comp.spice
+build/pex/lagaz_comp.spice: build/gds/lagaz_comp.gds build/xschem/lagaz_comp.spice layout/ground_coupling.py
+	signoff extract -D pex= --out build/pex/extract signoff/lagaz_comp.toml lagaz_comp
+	$(PYTHON) layout/ground_coupling.py build/extracted/lagaz_comp.spice $@
+
 # Outside `make`, `make test` and CI, each run once by hand on 3 threads.
 # crossings: the corners outside the locked four (hours); writes doc/crossings.md.
 # history: the comparator's residual offset after four histories of its code, 3 samples at tt.

@@ -60,19 +60,15 @@ def compile_sequencer(run_dir):
     return out
 
 
-def netlist_with_offset(netlist, extra_mv, run_dir):
-    """A copy of the cell netlist with an ideal source of extra_mv in series
-    with the gate of the main device on inp: a deliberate extra input offset
-    of known sign. Used by trim_search's test hook and by the adc bench's
-    --vos-mv (benches adc_vos_pos and adc_vos_neg).
-
-    The main device is found by its nets, not its name, so that an extracted
-    netlist (devices renamed, fingers split) works as the schematic does:
-    every MOS line of the lagaz_comp subcircuit with its gate on inp and its
-    drain or source on fn (the first stage's output on the inp side)."""
-    lines = Path(netlist).read_text().splitlines()
-    inside, hits = False, 0
-    for i, line in enumerate(lines):
+def first_stage_devices(netlist, drain, source):
+    """Instance names (lower case) of the MOS of the lagaz_comp subcircuit in
+    `netlist` whose channel joins `drain` and `source` (in either order): one
+    on the schematic (XM1 for fn, tail), the units of that device on the
+    extracted core (renamed, drain and source in either order). Found by
+    nets, not names or gates, so that both netlists, and a copy with its
+    gates rewired, serve alike."""
+    inside, found = False, []
+    for line in Path(netlist).read_text().splitlines():
         words = line.split()
         if not words:
             continue
@@ -80,13 +76,38 @@ def netlist_with_offset(netlist, extra_mv, run_dir):
             inside = len(words) > 1 and words[1] == "lagaz_comp"
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0][0] in "xXmM" and len(words) > 5 and words[2] == "inp" \
-                and "fn" in (words[1], words[3]) and "mos" in line.lower():
+        elif inside and words[0][0] in "xXmM" and len(words) > 5 and "mos" in line.lower() \
+                and {words[1], words[3]} == {drain, source}:
+            found.append(words[0].lower())
+    if not found:
+        raise BenchError(f"no MOS of lagaz_comp between {drain} and {source} in {netlist}")
+    return found
+
+
+def device_sum(netlist, drain, source, param):
+    """An ngspice expression: the sum of |param| over first_stage_devices."""
+    return " + ".join(f"abs(@n.xdut.{name}.nsg13_lv_nmos[{param}])"
+                      for name in first_stage_devices(netlist, drain, source))
+
+
+def netlist_with_offset(netlist, extra_mv, run_dir):
+    """A copy of the cell netlist with an ideal source of extra_mv in series
+    with the gate of the main device on inp (every unit of it: channel
+    between fn and tail, gate inp): a deliberate extra input offset of known sign. Used
+    by trim_search's test hook and by the adc bench's --vos-mv (benches
+    adc_vos_pos and adc_vos_neg)."""
+    names = set(first_stage_devices(netlist, "fn", "tail"))
+    lines = Path(netlist).read_text().splitlines()
+    inside = False
+    for i, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "lagaz_comp"
+        elif inside and words and words[0].lower() in names:
+            if words[2] != "inp":
+                raise BenchError(f"offset hook: the main device {words[0]} on fn has its gate on {words[2]}")
             words[2] = "inp_os"
             lines[i] = " ".join(words)
-            hits += 1
-    if hits == 0:
-        raise BenchError("offset hook: no MOS of lagaz_comp with gate inp and drain or source fn")
     text = "\n".join(lines) + "\n"
     text = text.replace(".ends lagaz_comp", f"Vos_extra inp_os inp DC {extra_mv * 1e-3:.6g}\n.ends lagaz_comp", 1)
     if "Vos_extra" not in text:
@@ -324,7 +345,8 @@ def noise_deck(env, code=64, v_drain_drop=0.3):
     density is that of the first stage), code fixed, inputs at vcm.
     Prints the gm/Id of a main and a nulling device, and writes the
     input-referred density (noise_in.txt) and the density at the vcm tap
-    (noise_vcm.txt, to check that the rppd string is not silent)."""
+    (noise_vcm.txt, to check that the rppd string is not silent). The main
+    and nulling devices are summed over their units (first_stage_devices)."""
     vdd, vref, vcm = float(env["vdd"]), float(env["vref"]), float(env["vcm"])
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
     return f"""* lagaz_comp first stage in evaluation: gm/Id and noise at {env['corner']}
@@ -350,10 +372,10 @@ Lfp fp_b xdut.fp 1
 Xdut inp inn clk en az t6 t5 t4 t3 t2 t1 t0 outp outn vref vdd 0 lagaz_comp
 .control
 op
-let gm_main = @n.xdut.xm1.nsg13_lv_nmos[gm]
-let id_main = @n.xdut.xm1.nsg13_lv_nmos[ids]
-let gm_null = @n.xdut.xmnulp.nsg13_lv_nmos[gm]
-let id_null = @n.xdut.xmnulp.nsg13_lv_nmos[ids]
+let gm_main = {device_sum(env['netlist'], 'fn', 'tail', 'gm')}
+let id_main = {device_sum(env['netlist'], 'fn', 'tail', 'ids')}
+let gm_null = {device_sum(env['netlist'], 'fp', 'tailn', 'gm')}
+let id_null = {device_sum(env['netlist'], 'fp', 'tailn', 'ids')}
 let gmid_main = gm_main / id_main
 let gmid_null = gm_null / id_null
 let gm_ratio = gm_null / gm_main
@@ -495,7 +517,7 @@ def run_plan(env, run_dir, name, plan, netlist=None, control_pre="", control_ext
 
 
 def mismatch_tags(text):
-    """The drawn threshold shifts printed by MISMATCH_PRINT (to check that two
+    """The drawn threshold shifts printed by mismatch_print (to check that two
     ngspice processes simulated the same mismatch sample)."""
     tags = {}
     for line in text.splitlines():
@@ -507,5 +529,9 @@ def mismatch_tags(text):
     return tags
 
 
-MISMATCH_PRINT = ("print @n.xdut.xm1.nsg13_lv_nmos[delvto] @n.xdut.xm2.nsg13_lv_nmos[delvto] "
-                  "@n.xdut.xmnulp.nsg13_lv_nmos[delvto] @n.xdut.xmnuln.nsg13_lv_nmos[delvto]")
+def mismatch_print(netlist):
+    """An ngspice line that prints the drawn threshold shift of each first-stage
+    device (every unit on the extracted core), for mismatch_tags."""
+    names = [name for drain, source in (("fn", "tail"), ("fp", "tail"), ("fp", "tailn"), ("fn", "tailn"))
+             for name in first_stage_devices(netlist, drain, source)]
+    return "print " + " ".join(f"@n.xdut.{name}.nsg13_lv_nmos[delvto]" for name in names)

@@ -33,7 +33,7 @@ def main():
     cold_env = dict(env, temp=str(T_CAL))
     text, _, codes = cb.run_plan(cold_env, run_dir, "trim_drift_cal", ["W 2", "K 8"],
                                  control_pre=f"option temp={T_CAL}",
-                                 control_extra=cb.MISMATCH_PRINT)
+                                 control_extra=cb.mismatch_print(env["netlist"]))
     if len(codes) != 1:
         raise cb.BenchError(f"expected one calibration code, got {codes}")
     code = codes[0]
@@ -41,7 +41,7 @@ def main():
     hot_env = dict(env, temp=str(T_HOT))
     text_hot, decisions, _ = cb.run_plan(hot_env, run_dir, "trim_drift_hot", plan,
                                          control_pre=f"option temp={T_HOT}",
-                                         control_extra=cb.MISMATCH_PRINT)
+                                         control_extra=cb.mismatch_print(env["netlist"]))
     for label, out, temp in (("calibration", text, T_CAL), ("hot", text_hot, T_HOT)):
         if f"TEMP = {temp:.6f}" not in out:
             raise cb.BenchError(f"the {label} run did not run at {temp} C")

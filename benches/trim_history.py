@@ -65,7 +65,7 @@ def run_fixed(env, run_dir, name, plan, code):
         raise cb.BenchError(f"{name}: a plan with the code held sets no code")
     cb.compile_sequencer(run_dir)
     cb.write_plan(run_dir, plan)
-    text = cb.deck(env, cb.stop_time(plan), control_extra=cb.MISMATCH_PRINT, title=name)
+    text = cb.deck(env, cb.stop_time(plan), control_extra=cb.mismatch_print(env["netlist"]), title=name)
     text = fixed_code_deck(text, code, run_dir)
     out = cb.run_ngspice(text, run_dir, name)
     decisions, codes, ended = cb.parse_sequencer(out)
@@ -82,7 +82,7 @@ def train(sign):
 def main():
     env = cb.environment(BENCH)
     run_dir = env["dir"]
-    text_b, dec_b, codes = cb.run_plan(env, run_dir, "history_b", ts.PLAN, control_extra=cb.MISMATCH_PRINT)
+    text_b, dec_b, codes = cb.run_plan(env, run_dir, "history_b", ts.PLAN, control_extra=cb.mismatch_print(env["netlist"]))
     if len(codes) != 1:
         raise cb.BenchError(f"expected one calibration code, got {codes}")
     code = codes[0]

@@ -235,15 +235,17 @@ that CI makes.
      - The R1 benches found the comparator's main device by the line
        ``XM1 fn inp``, which an extracted netlist does not have.
      - breaks r1_zero_pos, r1_zero_neg after layout
-     - The offset hook finds every MOS of ``lagaz_comp`` with gate ``inp``
-       and drain or source ``fn``, under any name
-       (``benches/compbench.py``).
+     - The offset hook finds every MOS of ``lagaz_comp`` whose channel
+       joins ``fn`` and ``tail`` (under any name, drain and source in
+       either order) and refuses one whose gate is not ``inp``; the noise
+       deck's gm and Id and the mismatch tags find the first-stage devices
+       by their channels alike (``benches/compbench.py``).
      - ``tests/test_comp_bench.py`` (renamed, finger-split devices; a
-       netlist without the device fails); rows r1_zero_pos and
-       r1_zero_neg on the schematic. Not covered yet on the extracted
-       core: it is signed off alone (signoff/lagaz_comp.toml), but the R1
-       benches still simulate the schematic (signoff/pending,
-       extracted_core_in_adc_rows).
+       netlist without the device, or with its gate elsewhere, fails);
+       rows r1_zero_pos and r1_zero_neg on the extracted core since
+       ``signoff/lagaz.toml`` simulates it (``signoff sim
+       signoff/lagaz.toml adc_vos_pos --corner tt``: zero 0.00 mV, trim
+       code 82, the offset source on the four units of the main device).
    * - F6
      - ``benches/comp_tdec.sp`` included the kit's standard cells by an
        absolute path.
@@ -275,9 +277,15 @@ that CI makes.
        The up to 1 mV of the first cut is not reproduced on this
        comparator; the 0.33 mV between a wide and a narrow search
        (doc/notes/trim_step_centre.md) is, and trim_range searches each
-       step's two codes alike. Not covered yet: the extracted core, and
-       samples with large raw offsets (these had -0.5 to +1.5 mV); open in
-       signoff/pending.
+       step's two codes alike. On the extracted core (``make history``
+       with ``signoff/lagaz.toml`` simulating it, run by hand at the
+       commit that made it the benches' netlist): samples 1 to 3 at tt,
+       codes 62, 73 and 63, read the same in all four histories for
+       samples 1 and 3 (+0.320 and +0.192 mV at the first strobe) and
+       within one 128 uV bracket for sample 2 (+0.064 mV, and -0.064 mV
+       after the train at +400 mV); the later strobes read the same in
+       every history. Not covered yet: samples with raw offsets above
+       about 6 mV; open in signoff/pending.
    * - T1
      - ``trim_p`` behind a tree and ``trim_n`` on a stiff tap: the strobe's
        common-mode kick recovers at two rates and becomes differential.

@@ -57,8 +57,8 @@ def test_mismatch_tags():
 
 
 def test_netlist_with_offset_finds_main_device_by_nets(tmp_path):
-    """The offset source goes on every MOS with gate inp and drain or source
-    fn, under any name (extracted netlists split fingers and rename), and
+    """The offset source goes on every MOS whose channel joins fn and tail,
+    under any name (extracted netlists split fingers and rename), and
     nowhere else; a netlist without such a device fails."""
     net = tmp_path / "cells.spice"
     net.write_text("\n".join([
@@ -79,3 +79,33 @@ def test_netlist_with_offset_finds_main_device_by_nets(tmp_path):
     bad.write_text(".subckt lagaz_comp inp inn\nXM2 fp inn tail vss sg13_lv_nmos\n.ends lagaz_comp\n")
     with pytest.raises(cb.BenchError):
         cb.netlist_with_offset(bad, 12.0, tmp_path)
+
+
+def test_first_stage_devices_sums_units(tmp_path):
+    """The noise deck's gm and Id, and the mismatch tags, cover every unit of
+    a first-stage device, found by its channel's nets (an extracted core's
+    units, drain and source in either order)."""
+    net = tmp_path / "cells.spice"
+    net.write_text("\n".join([
+        ".subckt lagaz_comp inp inn",
+        "X5 fn inp tail vss sg13_lv_nmos w=2u l=0.2u",
+        "X144 tail inp fn vss sg13_lv_nmos w=2u l=0.2u",
+        "X16 tailn trim_p fp vss sg13_lv_nmos w=1.4u l=0.2u",
+        "X80 fn trim_n tailn vss sg13_lv_nmos w=1.4u l=0.2u",
+        "X406 tail inn fp vss sg13_lv_nmos w=2u l=0.2u",
+        "X9 fn az vcm vss sg13_lv_nmos w=2u l=0.13u",
+        ".ends lagaz_comp", ""]))
+    assert cb.first_stage_devices(net, "fn", "tail") == ["x5", "x144"]
+    assert cb.device_sum(net, "fp", "tailn", "gm") == "abs(@n.xdut.x16.nsg13_lv_nmos[gm])"
+    line = cb.mismatch_print(net)
+    assert line.split()[1:] == [f"@n.xdut.{n}.nsg13_lv_nmos[delvto]" for n in ("x5", "x144", "x406", "x16", "x80")]
+    with pytest.raises(cb.BenchError):
+        cb.first_stage_devices(net, "fp", "vcm")
+
+
+def test_offset_hook_refuses_a_main_device_off_inp(tmp_path):
+    """The offset source goes only where the main device's gate is inp."""
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt lagaz_comp inp inn\nX5 fn inn tail vss sg13_lv_nmos w=2u l=0.2u\n.ends lagaz_comp\n")
+    with pytest.raises(cb.BenchError):
+        cb.netlist_with_offset(net, 12.0, tmp_path)

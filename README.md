@@ -205,11 +205,12 @@ Verilog, Yosys and OpenROAD with the OpenROAD flow scripts in
 plots), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and
 `signoff`, the sign-off command,
 which judges every figure against the specification's locked limits and
-makes the DRC, LVS and extraction of the drawn core. Only `SIGNOFF PASS` on
+makes the DRC, LVS and extraction of the drawn core (the build's `make pex`
+takes its extraction from `signoff extract`). Only `SIGNOFF PASS` on
 the last line of `signoff run` is signed off; `SIGNOFF OPEN` means that all
 that failed is on `signoff/pending`.
 
-    make         # netlists, the core's GDS, the controller's Icarus image, then the whole ADC at tt: prints its codes
+    make         # netlists, the core's GDS and its extraction, the controller's Icarus image, then the whole ADC at tt: prints its codes
     make test    # the tests (pytest: measurement code, model, benches' parsers) and the controller's logic bench, reset test and d_cosim deck
 
 CI (`.ci/run`) builds everything from source, runs `make test`, then

@@ -93,9 +93,9 @@ def device_sum(netlist, drain, source, param):
 def netlist_with_offset(netlist, extra_mv, run_dir):
     """A copy of the cell netlist with an ideal source of extra_mv in series
     with the gate of the main device on inp (every unit of it: channel
-    between fn and tail, gate inp): a deliberate extra input offset of known sign. Used
-    by trim_search's test hook and by the adc bench's --vos-mv (benches
-    adc_vos_pos and adc_vos_neg)."""
+    between fn and tail, gate inp): a deliberate extra input offset of known
+    sign. Used by trim_search's test hook and by the adc bench's --vos-mv
+    (benches adc_vos_pos and adc_vos_neg)."""
     names = set(first_stage_devices(netlist, "fn", "tail"))
     lines = Path(netlist).read_text().splitlines()
     inside = False
@@ -343,7 +343,7 @@ def noise_deck(env, code=64, v_drain_drop=0.3):
     (a DC short, open at the frequencies of interest: the pair's current and
     noise both flow into the same drain impedance, so the input-referred
     density is that of the first stage), code fixed, inputs at vcm.
-    Prints the gm/Id of a main and a nulling device, and writes the
+    Prints the gm/Id of the main and nulling devices, and writes the
     input-referred density (noise_in.txt) and the density at the vcm tap
     (noise_vcm.txt, to check that the rppd string is not silent). The main
     and nulling devices are summed over their units (first_stage_devices)."""

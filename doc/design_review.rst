@@ -13,7 +13,9 @@ now. "Not covered yet" says why.
 
 Runs named here are signoff runs of ``signoff/lagaz.toml``: ``signoff sim``
 of one bench at one corner while designing, and the whole ``signoff run``
-that CI makes.
+that CI makes. Run D is the clean-clone CI run of commit 4a4d7bf (the
+comparator's schematic in every bench), run F that of commit 3344a6c (its
+extraction), as the README names them.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +52,7 @@ that CI makes.
        prints ``fs_v`` from the line fitted to its eight codes. The
        datasheet's SNDR against amplitude (``doc/plots.py``, from the
        model bench's figures of a whole signoff run) shows a +-0.9 V sine
-       clipping. Figures in the README and the datasheet, run D.
+       clipping. Figures in the README and the datasheet, run F.
    * - D3
      - The trim range is capped by the nulling pair's large-signal limit,
        r*2/(gm/Id)_main: 13-27 mV with r = 1/4 at ss_cold.
@@ -62,7 +64,8 @@ that CI makes.
        A ``signoff sim`` run at ss_cold read gm/Id 16.7 (main) and 16.7
        (nulling), r = 0.69, delta = 0.50 mV, a range of +-43 mV and a
        largest step of 0.82 mV; at tt 11.7, 0.69, 0.50 mV, +-43 mV and
-       0.69 mV.
+       0.69 mV. On the extracted core (run F): ranges 36.7 to 40.4 mV,
+       steps at most 0.768 mV.
    * - D4
      - B-half drivers written as inverters: P and N move together and every
        code after b9 is 1.
@@ -203,7 +206,7 @@ that CI makes.
        (the crossbar's swap) and 64-65 with az = 1 and the clock held, and
        prints each from the code's change at the pins to a quarter step;
        project row ``trim_settle`` (at most 437 ns, every corner) holds the
-       worst. ``signoff sim signoff/lagaz.toml trim_range --corner tt,ss_cold,ss_hot,ff_hot`` on commit 4754b2f: worst 49 ns at tt, 291 ns at ss_cold (64 to 96), 69 ns at ss_hot, 25 ns at ff_hot.
+       worst. ``signoff sim signoff/lagaz.toml trim_range --corner tt,ss_cold,ss_hot,ff_hot`` on commit 4754b2f: worst 49 ns at tt, 291 ns at ss_cold (64 to 96), 69 ns at ss_hot, 25 ns at ff_hot. On the extracted core (run F): 63 ns at tt, 350 ns at ss_cold (64 to 32), 86 ns at ss_hot, 29 ns at ff_hot.
    * - F2
      - Two 7-bit T-gate trees were 1,016 of the comparator's 1,183 MOS and
        90 % of its iteration cost; CI took 85 of its 120 minutes.
@@ -213,8 +216,12 @@ that CI makes.
        mismatch samples from the operating point at code 64, shorter
        input-side searches, four inputs in the R1 benches).
      - The README's CPU table (``signoff sim`` runs at tt, one thread a
-       run) and CI's time: the clean-clone ``.ci/run`` of commit 48b925a
-       passed in 76 minutes and 505 CPU-minutes on 8 cores.
+       run) and CI's time: the clean-clone ``.ci/run`` of commit 3344a6c
+       (run F, the comparator's extraction in every bench that places it;
+       its small couplings grounded, without which a trim_search sample
+       took 34 CPU-minutes: doc/notes/pex_coupling_fill.md) passed in 101
+       minutes and 615 CPU-minutes on 8 cores (that of 48b925a, on the
+       schematic, 76 and 505).
        Not met: the per-bench targets and CI's budget stand in
        signoff/pending (adc_cpu_time, comp_bench_cpu_time, ci_cpu_budget)
        with their figures; the attempts are in doc/notes/comp_cpu_time.md.

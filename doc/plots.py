@@ -9,7 +9,7 @@ and writes into doc/:
   offset_histogram.png  raw comparator offset before the power-up trim and
                         the residual after it, every mismatch sample of
                         trim_search at every corner (schematic or extracted,
-                        as the run's values.csv says);
+                        from the run's values.csv);
   sndr_amplitude.png,   SNDR on the model against input amplitude and
   sndr_frequency.png    against input frequency, at each corner, with the
                         parameters that the run's `model` bench measured
@@ -70,12 +70,35 @@ def samples(results, bench, corner):
     return [found[k] for k in sorted(found)]
 
 
+# signoff's word in values.csv for the netlists a row was simulated on is
+# "configured" (every cell as the configuration gives it) or "schematic" (a
+# bench that places a cell with no layout, the kit's buffers included).
+# lagaz_comp is the only drawn cell; whether the run simulated its extraction
+# is read from the netlist a bench was given (the capacitors Cgnd* that
+# layout/ground_coupling.py writes). Its own rows are then "extracted", and
+# the whole ADC's rows "schematic, comparator extracted".
+CORE_ROWS = {"residual_offset", "trim_range", "trim_step", "decision_time", "residual_hot",
+             "trim_settle", "powerup_settle"}
+ROWS_WITH_THE_CORE = {"dc_fit_typ", "dc_fit", "gain_error", "power", "model_agreement", "sndr", "dnl",
+                      "r1_zero_pos", "r1_zero_neg"}
+
+
+def core_extracted(results):
+    netlists = sorted((results / "spec" / "trim_search").glob("*/cells.spice"))
+    if not netlists:
+        sys.exit(f"plots: no trim_search netlist in {results}")
+    return any(line.startswith("Cgnd") for line in netlists[0].read_text().splitlines())
+
+
 def source_of(results, row):
-    """schematic or extracted, as the run's values.csv gives it for a row."""
+    """What a row was simulated on, from the run's values.csv and netlists, in
+    the datasheet's words (above)."""
     with open(results / "spec" / "values.csv") as f:
         kinds = {r["netlist"] for r in csv.DictReader(f) if r["row"] == row}
     if not kinds:
         sys.exit(f"plots: row {row} is not in {results}/spec/values.csv")
+    if row in CORE_ROWS | ROWS_WITH_THE_CORE and core_extracted(results):
+        return "extracted" if row in CORE_ROWS else "schematic, comparator extracted"
     return "/".join(sorted(kinds))
 
 

@@ -121,3 +121,15 @@ On a probe copy of signoff/lagaz.toml that gives lagaz_comp its layout
 (`parasitics = "c"`), two trim_search samples at tt ran to their ends in
 4,081 CPU-seconds, 34 minutes a sample, 7.4 times the schematic's
 (residuals 0.32 and 0.064 mV, codes 62 and 73).
+
+## The extracted core in every bench
+
+Magic's netlist with every coupling cost 7 times the schematic because its
+small couplings fill in the sparse matrix (doc/notes/pex_coupling_fill.md);
+with the couplings under 0.1 fF grounded at both ends, the benches simulate
+the extracted core at 1.3 to 1.5 times the schematic's CPU time (user time
+from `/usr/bin/time`, at tt, one thread a run, four to seven other runs on
+the machine, the tree of commit 3344a6c): a trim_search sample 5.9 minutes,
+trim_range 12.1 (10.7 in a first run), a trim_drift sample 5.7, the whole
+ADC with the model's block runs 22.4, adc_vos_pos 11.4, comp_tdec 0.94.
+comp_tdec now meets its minute; the others stay open in signoff/pending.

@@ -36,3 +36,10 @@ On it two trim_search samples at tt gave codes 62 and 73 and residuals
 whole netlist (one 64 uV bracket apart), in 5.9 CPU-minutes a sample with
 four other runs on the machine. The 0.02 fF threshold fills in again, so the
 threshold keeps a factor of two from that edge.
+
+Figures on it at tt (the tree of commit 3344a6c, `signoff sim
+signoff/lagaz.toml BENCH --corner tt`): trim_range range 39.74 mV, steps
+at most 0.768 mV, code-step settling 63 ns; the faulted copy with the
+nulling pair's gates swapped read a range of -40.51 mV; the whole ADC drew
+20.41 uW (13.95 uW from VDD against 10.49 on the schematic: the wiring of
+the clocked nets) with a full scale of +-0.876 V.

@@ -133,3 +133,10 @@ the machine, the tree of commit 3344a6c): a trim_search sample 5.9 minutes,
 trim_range 12.1 (10.7 in a first run), a trim_drift sample 5.7, the whole
 ADC with the model's block runs 22.4, adc_vos_pos 11.4, comp_tdec 0.94.
 comp_tdec now meets its minute; the others stay open in signoff/pending.
+
+Where a trim_search sample's time goes (run F's deck of tt sample 1, its
+`.tran` cut short at the end of each phase, `rusage`, two other runs on
+the machine): the operating point and the raw-offset search (7 strobes,
+to 0.62 us) 79 CPU-seconds, the calibration (64 cycles with 7 strobes, to
+4.62 us) 118 more, the seven conversion frames (15 strobes, to 8.27 us)
+187 more; 384 s, 18,001 time points and 55,024 iterations in all.

@@ -166,8 +166,9 @@ run <= 360 CPU-minutes and <= 45 minutes on 8 cores. Each figure below is
 the user and system time of the command, measured by `/usr/bin/time` on
 this machine, one thread a ngspice run, at tt, with other runs beside it
 on the 8 cores (so an upper figure for a bench alone); the commit of each
-is named (the 3344a6c figures were measured on the working tree that was
-then committed as 3344a6c). A sample's figure is the command's time over its two samples.
+is named (the 3344a6c figures were measured on the working tree before
+that commit, whose last edits changed only how the benches pick out the
+comparator's first-stage devices, which are the same devices). A sample's figure is the command's time over its two samples.
 Met targets stand as met; the others are open in `signoff/pending` with
 these figures.
 
@@ -186,9 +187,9 @@ these figures.
 CI (run F of Results: `.ci/run` on a clean clone of commit 3344a6c, empty
 HOME, 8 cores, the comparator's extraction in every bench that places it):
 101.2 minutes of wall time and 615 CPU-minutes (user 36,762 s and system
-157 s of the whole `.ci/run`, measured by `/usr/bin/time -v`), of which
-`signoff run signoff/lagaz.toml` spent 77 minutes on its rows and 24 on
-the planted faults. The runs' own wall times under that load, summed by
+157 s of the whole `.ci/run`, measured by `/usr/bin/time -v`); the report
+of `signoff run signoff/lagaz.toml` gives 4,603 s to its rows and 1,450 s
+to the planted faults. The runs' own wall times under that load, summed by
 bench from the first deck each run wrote to its last log: `trim_search` 40
 samples 307 minutes, `adc` 4 corners 102, `trim_drift` 10 samples 62,
 `trim_range` 4 corners 49, `adc_vos_pos` and `adc_vos_neg` 13 each, `model`

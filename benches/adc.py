@@ -135,6 +135,7 @@ Xdut vinp vinn clk rst_n {' '.join(BITS)} dvalid cal_done vref vdd 0 lagaz_adc
 option reltol=1e-3
 save v(dvalid) {' '.join(f'v({b})' for b in BITS)} v(cal_done) {trims} v(vdd_s) v(vref_s) i(vsup) i(vref_s)
 tran 1n {t_stop:.6e} 0 5n
+rusage all
 meas tran t_cal when v(cal_done)={vdd / 2} rise=1
 let p_vdd = -v(vdd_s)*i(vsup)
 let p_vref = -v(vref_s)*i(vref_s)

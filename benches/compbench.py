@@ -121,9 +121,12 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def deck(env, stop, netlist=None, vref_ramp=None, control_extra="", save_extra="", title="lagaz_comp bench"):
+def deck(env, stop, netlist=None, vref_ramp=None, control_extra="", save_extra="", title="lagaz_comp bench",
+         options="", max_step=2e-9):
     """The bench deck around lagaz_comp with the sequencer. vref_ramp: rise
-    time of VREF from 0 V at t=0 (power-up), or None for VREF on from the start."""
+    time of VREF from 0 V at t=0 (power-up), or None for VREF on from the start.
+    options: simulator options added to the configuration's (a `.options`
+    line); max_step: the transient's largest step."""
     vdd, vref, vcm = float(env["vdd"]), float(env["vref"]), float(env["vcm"])
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
     netlist = netlist or env["netlist"]
@@ -149,6 +152,7 @@ def deck(env, stop, netlist=None, vref_ramp=None, control_extra="", save_extra="
 .include "{env['header']}"
 .include "{netlist}"
 .include "{stdcells}"
+{f".options {options}" if options else ""}
 
 * Supplies: VDD through 0.5 ohm (no inductance: the core has no decoupling
 * of its own, and 1 nH rang at every clock edge and tripled the time points),
@@ -215,9 +219,10 @@ Xln outn_b outn vdd 0 sg13g2_buf_1
 
 .control
 save v(outp) v(outn) v(xdut.vcm) v(xdut.trim_p) v(xdut.trim_n) v(inp) v(inn) i(vsup) i(vref_s) {save_extra}
-* Largest step 2 ns: after a 5 ns step the solver's step could collapse at
+* Largest step 2 ns by default: after a 5 ns step the solver's step could collapse at
 * the next clock edge ("timestep too small", doc/notes/comp_timestep_edge.md).
-tran 0.5n {stop:.6e} 0 2n
+tran 0.5n {stop:.6e} 0 {max_step:.6e}
+rusage all
 {control_extra}
 echo "BENCH_DONE"
 .endc
@@ -263,6 +268,24 @@ def parse_sequencer(text):
         elif words[1] == "END":
             ended = True
     return decisions, codes, ended
+
+
+STATS = {"timepoints": "Transient timepoints", "accepted": "Accepted timepoints",
+         "rejected": "Rejected timepoints", "iterations": "Transient iterations",
+         "analysis_s": "Total analysis time (seconds)", "load_s": "Transient load time",
+         "factor_s": "Transient factor time"}
+
+
+def statistics(text):
+    """ngspice's own statistics of the last transient of a run (`rusage all`
+    after it): {key of STATS: value}. Raises BenchError when one is missing."""
+    stats = {}
+    for key, label in STATS.items():
+        values = re.findall(rf"^{re.escape(label)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+        if not values:
+            raise BenchError(f"ngspice printed no '{label}'")
+        stats[key] = float(values[-1])
+    return stats
 
 
 def figure(text, name):
@@ -433,6 +456,7 @@ Xdut inp inn clk en az t6 t5 t4 t3 t2 t1 t0 outp outn vref vdd 0 lagaz_comp
 .control
 save v(xdut.vcm) v(xdut.trim_p) v(xdut.trim_n) v(inp) v(inn)
 tran 1n {stop:.6e} 0 10n
+rusage all
 set wr_singlescale
 wrdata powerup.txt v(xdut.vcm) v(xdut.trim_p) v(xdut.trim_n) v(inp) v(inn)
 echo "BENCH_DONE"
@@ -475,6 +499,7 @@ Xdut inp inn clk en az t6 t5 t4 t3 t2 t1 t0 outp outn vref vdd 0 lagaz_comp
 .control
 save {pins} v(xdut.trim_p) v(xdut.trim_n)
 tran 0.5n {stop:.6e} 0 5n
+rusage all
 set wr_singlescale
 wrdata settle.txt {pins} v(xdut.trim_p) v(xdut.trim_n)
 echo "BENCH_DONE"

@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 LEAVES := lagaz_boot lagaz_cdac lagaz_comp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/xschem/lagaz_adc.spice
 
-.PHONY: all netlists cosim build test clean
+.PHONY: all netlists cosim build test clean deps
 all: build
 	signoff sim signoff/lagaz.toml adc --corner tt
 
@@ -23,8 +23,13 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "xschem found no symbol or schematic for the cells above"; rm -f $@; exit 1; }
 
+# The Python packages that the project imports (requirements.txt: the model, the
+# measurement code and the tests), installed for this user's python3.
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # The tests: measurement code (pytest) and the controller's Icarus bench.
-test: build
+test: deps build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) test-sar
 

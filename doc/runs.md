@@ -1,0 +1,27 @@
+# Runs
+
+The runs that the README, the datasheet and the design review name, and the
+clean-clone CI runs before them. A clean-clone run is `.ci/run` in a fresh
+clone of the commit named, with an empty HOME; its time is the wall time of
+the whole `.ci/run` and its CPU the user and system time that
+`/usr/bin/time -v` gave for it.
+
+| run | what | commit | machine | wall time | CPU | verdicts |
+|---|---|---|---|---|---|---|
+| F | clean-clone `.ci/run`, the comparator's extraction in every bench that places it | 3344a6c | 8 cores | 101.2 min | 615 CPU-min (user 36,762 s, system 157 s) | both configurations SIGNOFF PASS (spec 22 of 22, the three faults of `signoff/lagaz.toml` and the layout fault caught) |
+| D | clean-clone `.ci/run`, the comparator's schematic in `signoff/lagaz.toml` | 4a4d7bf | 8 cores | 100.7 min | 608 CPU-min | both SIGNOFF PASS |
+| X | `make crossings`, outside CI (doc/crossings.md) | be9edde | 8 cores, 3 threads | | | as doc/crossings.md lists |
+
+Earlier clean-clone runs on the comparator's schematic, for the history of
+CI's cost: commit 2de2ddf 88.7 minutes and 525 CPU-minutes, 7accddf 75.8 and
+474, 48b925a 76 and 505 (8 cores each). The spread between runs of the same
+benches on this machine is not traced.
+
+Run F's `signoff run signoff/lagaz.toml` report gave 4,603 s to its rows and
+1,450 s to the planted faults. Its runs' own wall times under that load,
+summed by bench from the first deck each run wrote to its last log:
+`trim_search` 40 samples 307 minutes, `adc` 4 corners 102, `trim_drift` 10
+samples 62, `trim_range` 4 corners 49, `adc_vos_pos` and `adc_vos_neg` 13
+each, `model` 7, `cdac_step` 4, `boot_stress` 3, `comp_tdec` 1.5; the planted
+faults' reruns `trim_range` faulted 45 and `model` 6 (`flow` and `logic`
+write no deck and were not counted so).

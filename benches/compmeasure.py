@@ -198,3 +198,16 @@ def code_step_settling(t, pins, trim_d, codes, t_changes, vdd, fraction=0.25):
         settled = settle_time(tw, dw, final, fraction * step, t_from=t_pin)
         out.append((codes[i - 1], codes[i], settled - t_pin))
     return out
+
+
+def signed_range(vos):
+    """From {code: Vos in mV} with codes 0, 64 and 127: the signed trim range
+    min(Vos(0) - Vos(64), Vos(64) - Vos(127)), positive when increasing code
+    moves the offset negative (as the calibration needs), negative when the
+    trim runs the wrong way."""
+    for code in (0, 64, 127):
+        if code not in vos:
+            raise MeasureError(f"no offset at code {code}")
+        if vos[code] is None or not math.isfinite(vos[code]):
+            raise MeasureError(f"offset at code {code} is {vos[code]!r}")
+    return min(vos[0] - vos[64], vos[64] - vos[127])

@@ -3,17 +3,27 @@
 trim-node settling.
 
 One transient (the bench sequencer, compbench_seq.v, strobing every clock,
-input through 1 kohm onto 2.2 pF a side) finds Vos by binary search on the
-input at codes 64, 65, 63, 127, 126, 0 and 1, eight cycles (500 ns) after
-each code change, as the controller's trials wait. A coarse search first
-finds where Vos(64), Vos(127) and Vos(0) lie; every figure then comes from a
-fine search that starts where the search before ended, so that the two codes
-of each step are searched alike: the offset depends on the decisions before
-it by a few tenths of a mV (a fine search after a wide one read Vos(64)
-0.33 mV off, a 1.008 mV step at tt: doc/notes/trim_step_centre.md). Brackets
-of 64 uV. The steps are read at the centre (63-64, the crossbar's swap, and
-64-65) and at both ends (0-1, 126-127), where the nulling pair's drive is
-largest (design review T2).
+input through 1 kohm onto 2.2 pF a side), from the operating point at code
+64, finds Vos by binary search on the input at codes 64, 65, 63, 127, 126, 0
+and 1, 57 strobes in all. Every figure comes from a fine search of 5 strobes
+(+-0.96 mV, a 64 uV bracket) that starts where the search before it ended
+plus the offset's expected move, so that the two codes of each step are
+searched alike: the offset depends on the decisions before it by a few
+tenths of a mV (a fine search after a wide one read Vos(64) 0.33 mV off, a
+1.008 mV step at tt: doc/notes/trim_step_centre.md). Coarse searches only
+place the fine ones: at 64 +-32 mV about 0 (7 strobes, 512 uV), which spans
+the raw offset of any mismatch sample met so far (+14.8 mV the largest,
+design review G11); at 127 +-32 mV about Vos(63) - 43 mV (7 strobes); at 0
++-64 mV about Vos(126) + 84 mV (8 strobes). After a code change the
+sequencer waits 5 cycles before a fine search (one code: trim_p - trim_n
+is then within 16 uV at ss_cold, where it takes 212 ns to a quarter step)
+and 4 or 5 before a coarse one (the 7 or 8 coarse strobes then give the
+trim nodes another 440 to 500 ns before the fine search). The steps are
+read at the centre (63-64, the crossbar's swap, and 64-65) and at both ends
+(0-1, 126-127), where the nulling pair's drive is largest (design review
+T2). A step of the trim outside 0 to 1.6 mV at the centre, or a range side
+outside about 11 to 75 mV, puts the flip outside a search: the bench then
+fails rather than print.
 Vos = -(v(inp) - v(inn) at the flip), so Vos > 0 says 1 at zero input.
 Printed:
   vos0_mv, vos1_mv, vos63_mv, vos64_mv, vos65_mv, vos126_mv, vos127_mv
@@ -21,33 +31,27 @@ Printed:
                that runs the wrong way reads negative
   step_max_mv  max |Vos(k+1) - Vos(k)| for k = 0, 63, 64, 126
   step_end_mv  the larger of the two end steps
-  tint_ns      first stage's integration time at the first strobe (strobe
-               50 % to the common mode of fn/fp at VDD/2)
 It also runs, in ngspice processes of their own:
-  - the first stage in its evaluation operating point (strobe on, drains at
-    VDD - 0.3 V): gmid_main, gmid_null, gm_ratio (r = gm_null/gm_main),
-    delta_mv (tap spacing, trim_p - trim_n at code 64), string_uw;
-    noise_mv: input-referred rms noise, a .noise estimate: the density
-    weighted by the power response |sinc(pi f tint)|^2 of the integration,
-    from 1 kHz to 100 GHz (ngspice has no periodic noise analysis; the
-    estimate includes the main and nulling pairs, the trees and the string);
-    string_noise_nv: the density at the vcm tap at 100 kHz, which must be
-    near sqrt(4kT R) (rppd is an r3_cmc device: a silent string fails here);
   - code steps with the clock held and az=1, as in the calibration's trial
     cycles (64 -> 32 -> 64 -> 96 -> 64, the largest trial moves; 64 -> 63
-    -> 64, one code across the crossbar's swap; 64 -> 65, one code): the
-    time from the code's change at the comparator's pins until trim_p -
-    trim_n stays within a quarter of one code's step of its end value,
-    settle_<from>_<to>_ns, and the worst, settle_max_ns, which the trial's
-    strobe 7 cycles (437 ns) after the code change needs (design review F1);
+    -> 64, one code across the crossbar's swap; 64 -> 65, one code), 1.6 us
+    a step: the time from the code's change at the comparator's pins until
+    trim_p - trim_n stays within a quarter of one code's step of its end
+    value, settle_<from>_<to>_ns, and the worst, settle_max_ns, which the
+    trial's strobe 7 cycles (437 ns) after the code change needs (design
+    review F1);
   - power-up with the clock stopped (VREF, vcm and top plates from 0 V, az=1,
-    code 64, 2 x 2.2 pF on vcm): vcm_tau_ns, powerup_vcm_settle_ns (to
+    code 64, 2 x 2.2 pF on vcm), 4 us: vcm_tau_ns, powerup_vcm_settle_ns (to
     0.1 mV), powerup_trim_settle_ns (trim_p - trim_n to 0.05 mV of its end
     value), against the controller's wait of 48 cycles (powerup_wait_ns,
     3,000 ns).
+And the cost of each run: strobes, <run>_timepoints and <run>_cpu_s
+(ngspice's own statistics, rusage) for search, settle and powerup.
+The first stage's gm/Id, gm ratio, tap spacing and .noise estimate, which
+no row reads, come from the model bench's comparator runs
+(benches/modelbench.py); doc/notes/trim_range_cost.md.
 """
 
-import math
 import sys
 from pathlib import Path
 
@@ -56,39 +60,48 @@ import compbench as cb  # noqa: E402
 import compmeasure as cm  # noqa: E402
 
 BENCH = "trim_range"
-# code, search command (S: from x0 = 0; R: from where the last search ended)
+# code, search command (S: from x0; R: from where the last search ended plus
+# dx); x is -Vos at the flip, in uV
 PLAN = [
-    "A 0", "C 1", "W 2",
-    "S 164 0 4096 4 1",                  # +-8 mV, 512 uV: where Vos(64) lies
-    "R 64 0 1024 6 1",                   # +-2 mV about it, 64 uV, as at 65 and 63
-    "T 65", "W 8", "R 65 0 1024 6 1",    # +-2 mV about Vos(64), 64 uV
-    "T 63", "W 8", "R 63 0 2048 7 1",    # +-4 mV about Vos(65), 64 uV
-    "T 127", "W 8", "S 227 0 32768 7 1",  # +-64 mV, 1 mV: where Vos(127) lies
-    "R 127 0 1024 6 1",                  # +-2 mV about it, 64 uV
-    "T 126", "W 8", "R 126 0 1024 6 1",  # +-2 mV about Vos(127), 64 uV
-    "T 0", "W 8", "S 200 0 32768 7 1",   # the same at the other end
-    "R 0 0 1024 6 1",
-    "T 1", "W 8", "R 1 0 1024 6 1",
+    "A 0", "C 1", "W 1",
+    "S 164 0 16384 7 1",                     # +-32 mV, 512 uV: where Vos(64) lies
+    "R 64 0 512 5 1",                        # +-0.96 mV about it, 64 uV
+    "T 65", "W 5", "R 65 700 512 5 1",       # about Vos(64) - 0.7 mV
+    "T 63", "W 5", "R 63 -1400 512 5 1",     # about Vos(65) + 1.4 mV
+    "T 127", "W 5", "R 227 42700 16384 7 1",  # +-32 mV about Vos(63) - 42.7 mV
+    "R 127 0 512 5 1",
+    "T 126", "W 5", "R 126 -450 512 5 1",    # about Vos(127) + 0.45 mV
+    "T 0", "W 4", "R 200 -84000 32768 8 1",  # +-64 mV about Vos(126) + 84 mV
+    "R 0 0 512 5 1",
+    "T 1", "W 5", "R 1 450 512 5 1",         # about Vos(0) - 0.45 mV
 ]
 CODES = (0, 1, 63, 64, 65, 126, 127)
+# Simulator settings of each run beyond signoff's [spice] options (a
+# `.options` line) and its largest step: measured against the reference in
+# doc/notes/trim_range_cost.md.
+SEARCH_OPTIONS, SEARCH_MAX_STEP = "", 2e-9
+SETTLE_OPTIONS = ""
+SETTLE_SEGMENT = 1.6e-6     # the slowest step's tail (64 -> 32, ss_cold) moves its end value 1.2 ns
+POWERUP_OPTIONS = ""
+POWERUP_STOP = 4e-6         # vcm settles to 0.1 mV at 3.3 us at ss_cold
 POWERUP_WAIT_NS = 48 * 62.5
-K_BOLTZMANN = 1.380649e-23
+
+
+def with_options(text, options):
+    """A deck with a `.options` line before its control section."""
+    if not options:
+        return text
+    if "\n.control\n" not in text:
+        raise cb.BenchError("deck without a control section")
+    return text.replace("\n.control\n", f"\n.options {options}\n.control\n", 1)
 
 
 def search_figures(env, run_dir):
     cb.compile_sequencer(run_dir)
     cb.write_plan(run_dir, PLAN)
-    vdd = float(env["vdd"])
-    ctl = "\n".join([
-        "let cmfp = (v(xdut.fn) + v(xdut.fp)) / 2",
-        f"meas tran t_strobe when v(xdut.strobe)={vdd / 2:.4f} rise=1",
-        f"meas tran t_cm when cmfp={vdd / 2:.4f} fall=1",
-        "let tint = t_cm - t_strobe",
-        "print tint",
-    ])
-    text = cb.run_ngspice(cb.deck(env, cb.stop_time(PLAN), control_extra=ctl,
-                                  save_extra="v(xdut.strobe) v(xdut.fn) v(xdut.fp)",
-                                  title="trim_range search"), run_dir, "trim_range")
+    text = cb.run_ngspice(cb.deck(env, cb.stop_time(PLAN), title="trim_range search",
+                                  options=SEARCH_OPTIONS, max_step=SEARCH_MAX_STEP),
+                          run_dir, "trim_range")
     decisions, _, ended = cb.parse_sequencer(text)
     if not ended:
         raise cb.BenchError("the sequencer did not reach the end of its plan")
@@ -97,70 +110,43 @@ def search_figures(env, run_dir):
         if code not in decisions:
             raise cb.BenchError(f"no decisions at code {code}")
         vos[code], _ = cm.offset_mv(decisions[code])
-    tint = cb.figure(text, "tint")
-    if not (0 < tint < 31e-9):
-        raise cb.BenchError(f"integration time {tint} s out of the strobe window")
-    return vos, tint
-
-
-def noise_figures(env, run_dir, tint):
-    text = cb.run_ngspice(cb.noise_deck(env), run_dir, "trim_range_noise")
-    figs = {name: cb.figure(text, name) for name in ("gmid_main", "gmid_null", "gm_ratio", "i_string")}
-    trim_p, trim_n = cb.figure(text, "v(xdut.trim_p)"), cb.figure(text, "v(xdut.trim_n)")
-    spec = cb.read_columns(Path(run_dir, "noise_in.txt"), 2)
-    noise = cm.integrated_noise(spec[:, 0], spec[:, 1], tint)
-    vcm_spec = cb.read_columns(Path(run_dir, "noise_vcm.txt"), 2)
-    e_vcm = float(vcm_spec[:, 1][abs(vcm_spec[:, 0] - 1e5).argmin()])
-    # vcm sits at 2/3 of the string: Thevenin resistance 2/9 of the whole
-    r_th = (2 / 9) * float(env["vref"]) / figs["i_string"]
-    t_kelvin = float(env["temp"]) + 273.15
-    e_expected = math.sqrt(4 * K_BOLTZMANN * t_kelvin * r_th)
-    if not e_vcm > 0.5 * e_expected:
-        raise cb.BenchError(f"the string is silent in .noise: {e_vcm:.3g} V/rtHz at vcm, "
-                            f"{e_expected:.3g} expected from 4kTR")
-    return figs, noise, trim_p - trim_n, e_vcm
+    strobes = sum(len(d) for d in decisions.values())
+    return vos, strobes, cb.statistics(text)
 
 
 def settle_figures(env, run_dir):
-    cb.run_ngspice(cb.settle_deck(env), run_dir, "trim_range_settle")
+    text = cb.run_ngspice(with_options(cb.settle_deck(env, segment=SETTLE_SEGMENT), SETTLE_OPTIONS),
+                          run_dir, "trim_range_settle")
     d = cb.read_columns(Path(run_dir, "settle.txt"), 10)
     codes = cb.SETTLE_CODES
-    t_changes = [100e-9 + i * cb.SETTLE_SEGMENT for i in range(len(codes) - 1)]
+    t_changes = [100e-9 + i * SETTLE_SEGMENT for i in range(len(codes) - 1)]
     return cm.code_step_settling(d[:, 0], d[:, 1:8], d[:, 8] - d[:, 9], codes, t_changes,
-                                 float(env["vdd"]))
+                                 float(env["vdd"])), cb.statistics(text)
 
 
 def powerup_figures(env, run_dir):
-    cb.run_ngspice(cb.powerup_deck(env), run_dir, "trim_range_powerup")
+    text = cb.run_ngspice(with_options(cb.powerup_deck(env, stop=POWERUP_STOP), POWERUP_OPTIONS),
+                          run_dir, "trim_range_powerup")
     d = cb.read_columns(Path(run_dir, "powerup.txt"), 6)
     t, vcm, trim_d = d[:, 0], d[:, 1], d[:, 2] - d[:, 3]
     tau = cm.time_constant(t, vcm, vcm[-1], 10e-3, 0.1e-3)
     vcm_settle = cm.settle_time(t, vcm, vcm[-1], 0.1e-3)
     trim_settle = cm.settle_time(t, trim_d, trim_d[-1], 0.05e-3)
-    return tau, vcm_settle, trim_settle
+    return (tau, vcm_settle, trim_settle), cb.statistics(text)
 
 
 def main():
     env = cb.environment(BENCH)
     run_dir = env["dir"]
-    vos, tint = search_figures(env, run_dir)
+    vos, strobes, search_stats = search_figures(env, run_dir)
     range_mv, step_max = cm.trim_range_figures(vos)
-    figs, noise, delta, e_vcm = noise_figures(env, run_dir, tint)
-    settles = settle_figures(env, run_dir)
-    tau, vcm_settle, trim_settle = powerup_figures(env, run_dir)
+    settles, settle_stats = settle_figures(env, run_dir)
+    (tau, vcm_settle, trim_settle), powerup_stats = powerup_figures(env, run_dir)
     for code in CODES:
         print(f"vos{code}_mv = {vos[code]:.4f}")
     print(f"range_mv = {range_mv:.3f}")
     print(f"step_max_mv = {step_max:.4f}")
     print(f"step_end_mv = {max(abs(vos[1] - vos[0]), abs(vos[127] - vos[126])):.4f}")
-    print(f"tint_ns = {tint * 1e9:.4f}")
-    print(f"gmid_main = {figs['gmid_main']:.3f}")
-    print(f"gmid_null = {figs['gmid_null']:.3f}")
-    print(f"gm_ratio = {figs['gm_ratio']:.4f}")
-    print(f"delta_mv = {delta * 1e3:.4f}")
-    print(f"string_uw = {figs['i_string'] * float(env['vref']) * 1e6:.3f}")
-    print(f"noise_mv = {noise * 1e3:.4f}")
-    print(f"string_noise_nv = {e_vcm * 1e9:.2f}")
     for a, b, s in settles:
         print(f"settle_{a}_{b}_ns = {s * 1e9:.1f}")
     print(f"settle_max_ns = {max(s for _, _, s in settles) * 1e9:.1f}")
@@ -168,6 +154,10 @@ def main():
     print(f"powerup_vcm_settle_ns = {vcm_settle * 1e9:.1f}")
     print(f"powerup_trim_settle_ns = {trim_settle * 1e9:.1f}")
     print(f"powerup_wait_ns = {POWERUP_WAIT_NS:.1f}")
+    print(f"strobes = {strobes}")
+    for name, stats in (("search", search_stats), ("settle", settle_stats), ("powerup", powerup_stats)):
+        print(f"{name}_timepoints = {stats['timepoints']:.0f}")
+        print(f"{name}_cpu_s = {stats['analysis_s']:.1f}")
 
 
 if __name__ == "__main__":

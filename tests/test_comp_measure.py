@@ -197,3 +197,34 @@ def test_code_step_settling_failures():
         cm.code_step_settling(t, pins, d, codes, t_changes, 1.2)
     with pytest.raises(cm.MeasureError):
         cm.code_step_settling(t, pins[:, :6], d, codes, t_changes, 1.2)
+
+
+def test_signed_range_known_and_reversed():
+    # the smaller side wins, in both orders of size
+    assert cm.signed_range({0: 41.0, 64: 1.0, 127: -37.0}) == pytest.approx(38.0)
+    assert cm.signed_range({0: 39.0, 64: 1.0, 127: -40.0}) == pytest.approx(38.0)
+    # a trim that runs the wrong way reads negative, whichever side is larger
+    assert cm.signed_range({0: -40.0, 64: 1.0, 127: 43.0}) == pytest.approx(-42.0)
+    assert cm.signed_range({0: -38.0, 64: -1.0, 127: 40.0}) == pytest.approx(-41.0)
+    # one end reversed (half the trim broken) reads negative too
+    assert cm.signed_range({0: 40.0, 64: 0.0, 127: 2.0}) == pytest.approx(-2.0)
+
+
+def test_signed_range_from_searches():
+    """Offsets found by the sequencer's searches (1 mV brackets) give the
+    range to about 1 mV."""
+    vos = {}
+    for code, vos_uv, x0, s0, n in ((64, 3300, 0, 16384, 6), (0, 45100, -3300, 32768, 7),
+                                    (127, -38700, 0, 65536, 8)):
+        vos[code], half = cm.offset_mv(search(vos_uv, x0, s0, n))
+        assert half <= 0.513
+    assert cm.signed_range(vos) == pytest.approx(min(45.1 - 3.3, 3.3 + 38.7), abs=1.03)
+
+
+def test_signed_range_missing_or_garbled_raises():
+    with pytest.raises(cm.MeasureError):
+        cm.signed_range({0: 40.0, 64: 0.0})
+    with pytest.raises(cm.MeasureError):
+        cm.signed_range({0: 40.0, 64: float("nan"), 127: -40.0})
+    with pytest.raises(cm.MeasureError):
+        cm.signed_range({0: 40.0, 64: None, 127: -40.0})

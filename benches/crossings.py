@@ -12,7 +12,13 @@ under build/crossings/:
                     ss_cold with the input common mode at 0.57 V and 0.63 V;
   trim_range_cm057, trim_range_cm063
                     the same samples, and the nominal circuit, at each of
-                    those two.
+                    those two;
+  trim_range_wide   mismatch samples 7 (raw offset +14.8 mV on the
+                    schematic, where trim_range's centre search once spanned
+                    only +-7.7 mV: design review G11) and 8 at those two,
+                    through the bench trim_range_s7 of benches/crossings.toml:
+                    a run of two samples whose headers draw samples 7 and 8
+                    (--skip-samples 6; signoff runs two samples at least).
 Beside each folder, NAME.run.json records the command, its start and end,
 the commit and the files of the tree that differed from it, and NAME.out
 what signoff sim printed (its summary of every run, failures included).
@@ -25,6 +31,13 @@ missing, failed or lacks a row's figure is a failure in the table.
     python3 benches/crossings.py            # run everything (hours), then write the table
     python3 benches/crossings.py --report   # write the table from the runs there are
     python3 benches/crossings.py --only trim_search --no-report   # one run
+    python3 benches/crossings.py --only trim_range_wide --report-run   # one run, and its own section
+
+--skip-samples K COMMAND... runs a command bench on mismatch sample k + K
+where signoff runs its sample k: signoff's header of sample k (seed k)
+becomes sample k + K's (seed k + K, the seed that `--samples N` gives its
+sample k + K; the headers of signoff's samples differ in that line and their
+title only).
 """
 
 import argparse
@@ -50,7 +63,7 @@ SAMPLES = 10
 SOURCES = ["benches", "xschem", "rtl", "signoff", "model", "Makefile"]
 # Benches of benches/crossings.toml that run another bench's command: shown,
 # and judged by the project's rows, as that bench.
-ALIAS = {"trim_range_cm": "trim_range"}
+ALIAS = {"trim_range_cm": "trim_range", "trim_range_s7": "trim_range"}
 
 
 @dataclass
@@ -59,6 +72,7 @@ class Run:
     benches: list
     corners: list
     samples: int = 0
+    skip: int = 0           # its samples k draw samples k + skip (--skip-samples)
 
     def command(self, jobs):
         words = ["signoff", "sim", CONFIG, *self.benches, "--corner", ",".join(self.corners)]
@@ -74,6 +88,7 @@ RUNS = [
     Run("trim_range_cm063", ["trim_range_cm"], ["ss_cold_cm063"], SAMPLES),
     Run("comp_tdec", ["comp_tdec"], CROSSINGS),
     Run("blocks", ["boot_stress", "cdac_step"], CROSSINGS),
+    Run("trim_range_wide", ["trim_range_s7"], COMMON_MODE, 2, skip=6),
 ]
 
 # What each crossing is (for the table's head).
@@ -213,6 +228,13 @@ def read_run(run, rows):
                 continue
             text = log.read_text(errors="replace")
             values = figures(text)
+            if run.skip:
+                drawn = values.pop("drawn_sample", None)
+                if drawn != sample + run.skip:
+                    points.append(Point(run.name, shown, corner, sample + run.skip, {}, str(log.relative_to(ROOT)),
+                                        f"the run says it drew sample {drawn}, not {sample + run.skip}"))
+                    continue
+                sample += run.skip
             point = Point(run.name, shown, corner, sample, values, str(log.relative_to(ROOT)))
             fault = faults.get((bench, corner, bool(sample)))
             missing = [name for name in needed if name not in values]
@@ -430,14 +452,103 @@ def report():
     return 1 if failed or problems else 0
 
 
+def skip_samples(skip, command):
+    """Runs a command bench on mismatch sample k + skip where signoff runs
+    its sample k: the run's header (seed k) is copied with sample k + skip's
+    seed and title into the run folder, and the command gets that copy as
+    SIGNOFF_HEADER (and SIGNOFF_SEED). Prints drawn_sample = k + skip after
+    the command's own output; exits with the command's code. Refuses a
+    header that is not of a mismatch sample in signoff's form."""
+    import os
+    if skip < 1 or not command:
+        sys.exit("--skip-samples K COMMAND...: K >= 1 and a command")
+    header = Path(os.environ.get("SIGNOFF_HEADER", ""))
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if not seed.isdigit() or not header.is_file():
+        sys.exit(f"--skip-samples: not a run of a mismatch sample (SIGNOFF_SEED={seed!r}, header {header})")
+    lines = header.read_text().splitlines()
+    seeds = [i for i, line in enumerate(lines) if line.startswith(f".option seed={seed} ")]
+    if (len(seeds) != 1 or not re.match(rf"^\* \S+ sample {seed}$", lines[0])
+            or not any("_mismatch" in line for line in lines)):
+        sys.exit(f"--skip-samples: {header} is not signoff's header of mismatch sample {seed}")
+    drawn = int(seed) + skip
+    lines[seeds[0]] = lines[seeds[0]].replace(f"seed={seed} ", f"seed={drawn} ", 1)
+    lines[0] = lines[0][:-len(f"sample {seed}")] + f"sample {drawn}"
+    copy = Path(os.environ["SIGNOFF_DIR"]) / f"header_sample_{drawn}.spice"
+    copy.write_text("\n".join(lines) + "\n")
+    env = dict(os.environ, SIGNOFF_HEADER=str(copy), SIGNOFF_SEED=str(drawn))
+    code = subprocess.run(command, env=env).returncode
+    if code == 0:
+        print(f"drawn_sample = {drawn}")
+    return code
+
+
+def run_section(run):
+    """The section of doc/crossings.md for one run alone: its record, its
+    table and each sample, and signoff sim's verdicts."""
+    rows = limits()
+    points, problems = read_run(run, rows)
+    record = json.loads(record_path(run).read_text()) if record_path(run).exists() else {}
+    lines = [f"## Re-run: {run.name}", "",
+             "Written by `benches/crossings.py --only " + run.name + " --report-run` from this run alone; the "
+             "tables below this section are those of the runs listed above it.", "",
+             "| run | command | started | ended | commit | sources that differed from it |",
+             "|---|---|---|---|---|---|",
+             f"| {run.name} | `{record.get('command', 'not run')}` | {record.get('started', '')} | "
+             f"{record.get('ended', 'not recorded')} | {record.get('commit', '')} | "
+             f"{', '.join(record.get('uncommitted', [])) or 'none'} |", ""]
+    failed = [p for p in points if p.fault]
+    lines.append(f"{len(points)} runs; {len(failed)} failed or lacked a row's figure"
+                 + (": " + "; ".join(f"{p.bench} at {p.corner} sample {p.sample}: {esc(p.fault)}" for p in failed)
+                    if failed else "") + "." + (" " + "; ".join(problems) + "." if problems else ""))
+    lines += main_table(points, rows)
+    bench = ALIAS.get(run.benches[0], run.benches[0])
+    if bench == "trim_range":
+        lines += ["", "Each sample:", ""]
+        lines += sample_table(points, "trim_range", ["range_mv", "step_max_mv", "step_end_mv", "vos0_mv", "vos64_mv",
+                                                     "vos127_mv", "settle_max_ns", "powerup_trim_settle_ns"], rows)
+    out = ROOT / OUT / f"{run.name}.out"
+    said = [line for line in out.read_text().splitlines() if line.startswith("row ")] if out.exists() else []
+    lines += ["", "signoff sim's verdicts:", ""]
+    lines += [f"- {esc(line)}" for line in said] or ["- nothing (no output kept)"]
+    return lines, 1 if failed or problems else 0
+
+
+def write_section(run):
+    """Puts run_section(run) into doc/crossings.md before its '## Crossings',
+    in place of an earlier section of the same run."""
+    path = ROOT / DOC
+    if not path.exists():
+        sys.exit(f"{DOC} does not exist: write it whole first (--report)")
+    lines, code = run_section(run)
+    old = path.read_text().splitlines()
+    head = f"## Re-run: {run.name}"
+    if head in old:
+        start = old.index(head)
+        end = next((i for i in range(start + 1, len(old)) if old[i].startswith("## ")), len(old))
+        old[start:end] = lines + [""]
+    else:
+        at = old.index("## Crossings")
+        old[at:at] = lines + [""]
+    path.write_text("\n".join(old) + "\n")
+    print(f"wrote the section {head} of {DOC}")
+    return code
+
+
 def main():
+    if len(sys.argv) > 2 and sys.argv[1] == "--skip-samples":
+        return skip_samples(int(sys.argv[2]), sys.argv[3:])
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("-j", type=int, default=3, help="cores for each signoff sim (default 3)")
     parser.add_argument("--report", action="store_true", help="only write doc/crossings.md from the runs there are")
     parser.add_argument("--only", action="append", default=[], help="run only this run (repeatable)")
     parser.add_argument("--no-report", action="store_true", help="run, and write no table")
+    parser.add_argument("--report-run", action="store_true",
+                        help="with --only: write only those runs' sections into doc/crossings.md")
     args = parser.parse_args()
     code = 0
+    if args.report_run and not args.only:
+        sys.exit("--report-run needs --only RUN")
     if not args.report:
         unknown = [name for name in args.only if name not in [r.name for r in RUNS]]
         if unknown:
@@ -445,7 +556,11 @@ def main():
         for run in RUNS:
             if not args.only or run.name in args.only:
                 code |= simulate(run, args.j) != 0
-    if not args.no_report:
+    if args.report_run:
+        for run in RUNS:
+            if run.name in args.only:
+                code |= write_section(run)
+    elif not args.no_report:
         code |= report()
     return code
 

@@ -15,10 +15,13 @@ place the fine ones: at 64 +-32 mV about 0 (7 strobes, 512 uV), which spans
 the raw offset of any mismatch sample met so far (+14.8 mV the largest,
 design review G11); at 127 +-32 mV about Vos(63) - 43 mV (7 strobes); at 0
 +-64 mV about Vos(126) + 84 mV (8 strobes). After a code change the
-sequencer waits 5 cycles before a fine search (one code: trim_p - trim_n
-is then within 16 uV at ss_cold, where it takes 212 ns to a quarter step)
-and 4 or 5 before a coarse one (the 7 or 8 coarse strobes then give the
-trim nodes another 440 to 500 ns before the fine search). The steps are
+sequencer waits 5 cycles before the fine searches at 65 and 63 (one code:
+trim_p - trim_n is then within 16 uV at ss_cold, where it takes 212 ns to
+a quarter step), and at the ends as before, 8 cycles before the searches
+at 127, 126 and 1 and 7 before the one at 0, so that each fine search
+there starts 15 or 8 cycles after its code change: at ss_cold the end
+codes' offsets move by tenths of a mV with how their searches are entered
+(doc/notes/trim_end_step_start.md). The steps are
 read at the centre (63-64, the crossbar's swap, and 64-65) and at both ends
 (0-1, 126-127), where the nulling pair's drive is largest (design review
 T2). A step of the trim outside 0 to 1.6 mV at the centre, or a range side
@@ -68,21 +71,26 @@ PLAN = [
     "R 64 0 512 5 1",                        # +-0.96 mV about it, 64 uV
     "T 65", "W 5", "R 65 700 512 5 1",       # about Vos(64) - 0.7 mV
     "T 63", "W 5", "R 63 -1400 512 5 1",     # about Vos(65) + 1.4 mV
-    "T 127", "W 5", "R 227 42700 16384 7 1",  # +-32 mV about Vos(63) - 42.7 mV
+    "T 127", "W 8", "R 227 42700 16384 7 1",  # +-32 mV about Vos(63) - 42.7 mV
     "R 127 0 512 5 1",
-    "T 126", "W 5", "R 126 -450 512 5 1",    # about Vos(127) + 0.45 mV
-    "T 0", "W 4", "R 200 -84000 32768 8 1",  # +-64 mV about Vos(126) + 84 mV
+    "T 126", "W 8", "R 126 -450 512 5 1",    # about Vos(127) + 0.45 mV
+    "T 0", "W 7", "R 200 -84000 32768 8 1",  # +-64 mV about Vos(126) + 84 mV
     "R 0 0 512 5 1",
-    "T 1", "W 5", "R 1 450 512 5 1",         # about Vos(0) - 0.45 mV
+    "T 1", "W 8", "R 1 450 512 5 1",         # about Vos(0) - 0.45 mV
 ]
 CODES = (0, 1, 63, 64, 65, 126, 127)
 # Simulator settings of each run beyond signoff's [spice] options (a
-# `.options` line) and its largest step: measured against the reference in
-# doc/notes/trim_range_cost.md.
-SEARCH_OPTIONS, SEARCH_MAX_STEP = "", 2e-9
-SETTLE_OPTIONS = ""
+# `.options` line) and its largest step, each kept because it gave the same
+# decisions and figures as the reference (gear, reltol 1e-4, truncation
+# tolerance 1, 2 ns; the settling runs 5 ns) at tt and ss_cold:
+# doc/notes/trim_range_cost.md. KLU's operating point needs gmin stepping
+# (ngspice warns of a singular matrix first). Not kept: truncation tolerance
+# 7 (other decisions), a 10 ns step in the code-step run (settling times
+# 1.5 to 3 ns shorter).
+SEARCH_OPTIONS, SEARCH_MAX_STEP = "klu", 10e-9
+SETTLE_OPTIONS = "klu"
 SETTLE_SEGMENT = 1.6e-6     # the slowest step's tail (64 -> 32, ss_cold) moves its end value 1.2 ns
-POWERUP_OPTIONS = ""
+POWERUP_OPTIONS = "klu"
 POWERUP_STOP = 4e-6         # vcm settles to 0.1 mV at 3.3 us at ss_cold
 POWERUP_WAIT_NS = 48 * 62.5
 

@@ -39,12 +39,21 @@ PLAN = [
     "T 127", "W 6", "S 227 0 65536 8 1",  # +-128 mV, 1 mV: Vos(127)
 ]
 SEARCHES = {64: 164, 0: 200, 127: 227}
+# Beyond signoff's [spice] options: KLU and a 10 ns largest step (against 2 ns) gave the
+# same decisions as the reference at tt and ss_cold (doc/notes/trim_range_cost.md).
+OPTIONS, MAX_STEP = "klu", 10e-9
 
 
 def main():
     env = cb.environment(BENCH)
     run_dir = env["dir"]
-    text, decisions, _ = cb.run_plan(env, run_dir, BENCH, PLAN)
+    cb.compile_sequencer(run_dir)
+    cb.write_plan(run_dir, PLAN)
+    text = cb.run_ngspice(cb.deck(env, cb.stop_time(PLAN), title="trim_sign", options=OPTIONS,
+                                  max_step=MAX_STEP), run_dir, BENCH)
+    decisions, _, ended = cb.parse_sequencer(text)
+    if not ended:
+        raise cb.BenchError("the sequencer did not reach the end of its plan")
     vos, res = {}, []
     for code, ident in SEARCHES.items():
         if ident not in decisions:

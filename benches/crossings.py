@@ -232,7 +232,7 @@ def read_run(run, rows):
                 drawn = values.pop("drawn_sample", None)
                 if drawn != sample + run.skip:
                     points.append(Point(run.name, shown, corner, sample + run.skip, {}, str(log.relative_to(ROOT)),
-                                        f"the run says it drew sample {drawn}, not {sample + run.skip}"))
+                                        f"the run says it drew sample {drawn}, not {sample + run.skip}: {cause(text)}"))
                     continue
                 sample += run.skip
             point = Point(run.name, shown, corner, sample, values, str(log.relative_to(ROOT)))

@@ -298,7 +298,8 @@ def main_table(points, rows):
             continue
         corners = [c for c in order if any(p.corner == c for p in chosen)]
         sampled = any(p.sample for p in chosen)
-        lines += ["", f"### {bench}" + (f" ({max(p.sample for p in chosen)} mismatch samples a crossing)" if sampled else ""), ""]
+        count = len({p.sample for p in chosen if p.sample})
+        lines += ["", f"### {bench}" + (f" ({count} mismatch samples a crossing)" if sampled else ""), ""]
         lines += ["| figure | " + " | ".join(corners) + " | limit (row) | verdict |",
                   "|---|" + "---|" * len(corners) + "---|---|"]
         names = []
@@ -491,7 +492,9 @@ def run_section(run):
     record = json.loads(record_path(run).read_text()) if record_path(run).exists() else {}
     lines = [f"## Re-run: {run.name}", "",
              "Written by `benches/crossings.py --only " + run.name + " --report-run` from this run alone; the "
-             "tables below this section are those of the runs listed above it.", "",
+             "tables below this section are those of the runs listed above it. Its cells are as "
+             "signoff/lagaz.toml gives them at its commit (lagaz_comp: the extracted core, once it has its "
+             "layout key), which may differ from theirs.", "",
              "| run | command | started | ended | commit | sources that differed from it |",
              "|---|---|---|---|---|---|",
              f"| {run.name} | `{record.get('command', 'not run')}` | {record.get('started', '')} | "
@@ -509,7 +512,8 @@ def run_section(run):
                                                      "vos127_mv", "settle_max_ns", "powerup_trim_settle_ns"], rows)
     out = ROOT / OUT / f"{run.name}.out"
     said = [line for line in out.read_text().splitlines() if line.startswith("row ")] if out.exists() else []
-    lines += ["", "signoff sim's verdicts:", ""]
+    lines += ["", "signoff sim's verdicts" + (f" (its samples k are the samples k + {run.skip} above)" if run.skip else "")
+              + ":", ""]
     lines += [f"- {esc(line)}" for line in said] or ["- nothing (no output kept)"]
     return lines, 1 if failed or problems else 0
 

@@ -136,3 +136,16 @@ In CI (four corners): trim_range about 27 CPU-minutes against 48; the
 fault's rerun of trim_sign about 9 on the faulted copy (its build, `make
 netlists pex`, apart) against 45 for trim_range's, and the row trim_sign
 itself about 9 more.
+
+## The crossing of design review G11
+
+`python3 benches/crossings.py --only trim_range_wide --report-run -j 2`
+(commit 40f94dc; doc/crossings.md, section "Re-run: trim_range_wide"):
+trim_range on mismatch samples 7 and 8 at ss_cold with the input common
+mode at 0.57 and 0.63 V, the extracted core, KLU and 10 ns: all four runs
+ended and met the four rows (range 34.10 to 45.68 mV, step_max 0.572 to
+0.796 mV, settle_max 353 to 366 ns, power-up 1,663 to 2,050 ns). On the
+extracted core sample 7's Vos(64) is +7.2 mV (0.57 V) and +6.2 mV (0.63 V),
+against the +14.8 mV raw offset that its schematic showed; the centre's
+coarse search now spans +-32 mV either way. 1,635 CPU-s for the four runs
+(user + system, two at a time, load about 7).

@@ -122,11 +122,16 @@ def pwl(points):
 
 
 def deck(env, stop, netlist=None, vref_ramp=None, control_extra="", save_extra="", title="lagaz_comp bench",
-         options="", max_step=2e-9):
+         options="", max_step=2e-9, code=64):
     """The bench deck around lagaz_comp with the sequencer. vref_ramp: rise
     time of VREF from 0 V at t=0 (power-up), or None for VREF on from the start.
     options: simulator options added to the configuration's (a `.options`
-    line); max_step: the transient's largest step."""
+    line); max_step: the transient's largest step (2 ns unless a bench's
+    measured settings say otherwise: after 5 ns steps the solver's step
+    collapsed at clock edges, doc/notes/comp_timestep_edge.md); code: the
+    trim code of the operating point (write_plan gives the sequencer the
+    same). A fallback to a transient operating point fails the run
+    (run_ngspice): it leaves the latch metastable."""
     vdd, vref, vcm = float(env["vdd"]), float(env["vref"]), float(env["vcm"])
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
     netlist = netlist or env["netlist"]
@@ -140,10 +145,10 @@ def deck(env, stop, netlist=None, vref_ramp=None, control_extra="", save_extra="
     tdig = " ".join(f"td{k}" for k in range(6, -1, -1))
     # Hold gates: the sequencer's outputs are unknown while the operating point
     # is solved (the solver failed with them live); for the first ns every bit
-    # is forced to its start value (az=1, code 64, the rest 0).
+    # is forced to its start value (az=1, the code, the rest 0).
     hold = []
     for q, d, start in ([(f"xq{k}", f"xd{k}", 0) for k in range(X_BITS)]
-                        + [(f"tq{k}", f"td{k}", 1 if k == 6 else 0) for k in range(7)]
+                        + [(f"tq{k}", f"td{k}", (code >> k) & 1) for k in range(7)]
                         + [("conn_q", "conn_d", 0), ("en_q", "en_d", 0), ("az_q", "az_d", 1)]):
         gate, ctl = ("hor", "hold1") if start else ("hand", "hold0")
         hold.append(f"Ah_{d} [{q} {ctl}] {d} {gate}")
@@ -219,8 +224,6 @@ Xln outn_b outn vdd 0 sg13g2_buf_1
 
 .control
 save v(outp) v(outn) v(xdut.vcm) v(xdut.trim_p) v(xdut.trim_n) v(inp) v(inn) i(vsup) i(vref_s) {save_extra}
-* Largest step 2 ns by default: after a 5 ns step the solver's step could collapse at
-* the next clock edge ("timestep too small", doc/notes/comp_timestep_edge.md).
 tran 0.5n {stop:.6e} 0 {max_step:.6e}
 rusage all
 {control_extra}
@@ -241,7 +244,7 @@ def run_ngspice(deck_text, run_dir, name):
     (run_dir / f"{name}.log").write_text(text)
     bad = [line for line in text.splitlines()
            if re.search(r"timestep too small|simulation\(s\) aborted|run simulation\(s\) aborted|"
-                        r"^error|fatal|SEQ ERROR|can not be reused", line, re.I)]
+                        r"^error|fatal|SEQ ERROR|can not be reused|transient op", line, re.I)]
     if result.returncode != 0 or bad or "BENCH_DONE" not in text:
         detail = "; ".join(bad[:3]) or f"exit {result.returncode}"
         raise BenchError(f"ngspice run {name} failed: {detail} (see {path.with_suffix('.log')})")
@@ -300,10 +303,12 @@ def figure(text, name):
     return value
 
 
-def write_plan(run_dir, lines):
-    """The sequencer's program (plan.txt) and the bench clock (clock.txt),
-    which runs a cycle past the plan's last edge."""
+def write_plan(run_dir, lines, code=64):
+    """The sequencer's program (plan.txt), its start code (start.txt: the
+    operating point's, as deck(code=...) holds it) and the bench clock
+    (clock.txt), which runs a cycle past the plan's last edge."""
     Path(run_dir, "plan.txt").write_text("\n".join(lines) + "\nE\n")
+    Path(run_dir, "start.txt").write_text(f"{code}\n")
     edges = plan_edges(lines) + 1
     rows = ["0.0 0s"]
     for k in range(edges):
@@ -325,10 +330,12 @@ def plan_edges(lines):
             edges += args[0]
         elif op == "K":
             edges += args[0] + 56
+        elif op == "J":
+            edges += 1 + 6 * 8
         elif op in ("S", "R"):
             edges += args[3] * args[4]
-        elif op == "Q":
-            edges += 7 * (args[6] - 1) + 16
+        elif op in ("Q", "F"):
+            edges += 7 * (args[6] - 1) + 16 - (op == "F")
         elif op not in ("A", "C", "T", "E"):
             raise BenchError(f"unknown plan command {line!r}")
     return edges
@@ -524,14 +531,16 @@ def read_columns(path, ncol):
     return data
 
 
-def run_plan(env, run_dir, name, plan, netlist=None, control_pre="", control_extra="", save_extra=""):
-    """One transient of the bench deck with the sequencer running `plan`;
-    returns (ngspice output, decisions, calibration codes). Raises when the
-    sequencer did not reach the end of its plan."""
+def run_plan(env, run_dir, name, plan, netlist=None, control_pre="", control_extra="", save_extra="",
+             code=64, options="", max_step=2e-9):
+    """One transient of the bench deck with the sequencer running `plan`
+    from the operating point at `code` (az=1, input off); returns (ngspice
+    output, decisions, calibration codes). Raises when the sequencer did not
+    reach the end of its plan."""
     compile_sequencer(run_dir)
-    write_plan(run_dir, plan)
+    write_plan(run_dir, plan, code)
     text = deck(env, stop_time(plan), netlist=netlist, control_extra=control_extra,
-                save_extra=save_extra, title=name)
+                save_extra=save_extra, title=name, options=options, max_step=max_step, code=code)
     if control_pre:
         text = text.replace(".control\n", ".control\n" + control_pre + "\n", 1)
     out = run_ngspice(text, run_dir, name)

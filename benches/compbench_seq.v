@@ -15,6 +15,11 @@
 //                           of 8 cycles MSB first (trial bit set, az=1 for 7
 //                           cycles, az=0 and en=1 in the 8th, keep the bit
 //                           when cmp=1); prints "CAL code"
+//   J                       the same calibration from the operating point at
+//                           code 64 with az=1, which is where the wait and
+//                           trial 0's seven az cycles end (nothing settles
+//                           in them): trial 0's strobe in the first cycle,
+//                           trials 1-6 of 8 cycles as in K
 //   S id x0 s0 n p          binary search on x: n strobes, one every p
 //                           cycles; x starts at x0, moves by s0, s0/2, ...
 //                           (down when cmp=1); prints "DEC id k x cmp"
@@ -28,7 +33,13 @@
 //                           and search idl on the 9 strobes that follow it in
 //                           the last, whole frame (b8..b0, each one clock
 //                           after the one before, as in a conversion)
+//   F idf xf sf idl xl sl n as Q, but the first frame starts at its cycle 1
+//                           (tracking): its cycle 0 (az=1, en=0, input off)
+//                           is the operating point's state
 //   E                       end: prints "END"
+// The start values (az=1, en=0, conn=0, x=0, and the code) are the operating
+// point's: the code is read from start.txt, which the bench writes beside
+// plan.txt with the code that its deck holds during the operating point.
 // Every printed line starts with "SEQ " so that the bench can find it.
 // Ports: one input vector and one output vector (tool notes).
 `timescale 1ps/1ps
@@ -50,9 +61,17 @@ module compbench_seq (
     // Start values set 1 ps into the run: a value given in the declaration
     // makes no change event, and d_cosim then passes 0 for every output
     // until the first change (seen: az and t at 0 from the operating point on).
+    integer fs, start_code;
     initial begin
         #1;
-        az = 1'b1; en = 1'b0; conn = 1'b0; t = 7'd64; x = '0;
+        start_code = 64;
+        fs = $fopen("start.txt", "r");
+        if (fs == 0) $display("SEQ ERROR no start.txt");
+        else begin
+            if ($fscanf(fs, "%d", start_code) != 1) $display("SEQ ERROR start.txt has no code");
+            $fclose(fs);
+        end
+        az = 1'b1; en = 1'b0; conn = 1'b0; t = 7'(start_code); x = '0;
     end
 
     integer fd, r, a, b, c, d, e, f, g;
@@ -91,13 +110,15 @@ module compbench_seq (
     // search idl, one step a strobe.
     task automatic quickframes(input integer idf, input integer xf0, input integer sf0,
                                input integer idl, input integer xl0, input integer sl0,
-                               input integer n);
+                               input integer n, input integer from_track);
         integer i, k, xf, sf, xl, sl;
         begin
             xf = xf0; sf = sf0; xl = xl0; sl = sl0;
             for (i = 0; i < n; i = i + 1) begin
-                az <= 1'b1; conn <= 1'b0; en <= 1'b0;          // cycle 0
-                @(posedge clk);                                // cycle 1: track
+                if (i > 0 || from_track == 0) begin
+                    az <= 1'b1; conn <= 1'b0; en <= 1'b0;      // cycle 0
+                    @(posedge clk);                            // cycle 1: track
+                end
                 az <= 1'b0; conn <= 1'b1; x <= 20'(xf);
                 repeat (5) @(posedge clk);                     // cycle 6: first strobe
                 en <= 1'b1;
@@ -122,7 +143,9 @@ module compbench_seq (
     endtask
 
     // Power-up calibration, as rtl/lagaz_sar.sv runs it.
-    task automatic calibrate(input integer wait_cycles);
+    // rest0: az cycles of trial 0 (7 as the controller; 0 from the operating
+    // point at code 64 with az=1, where they would change nothing).
+    task automatic calibrate(input integer wait_cycles, input integer rest0);
         integer j;
         reg [6:0] sar;
         begin
@@ -133,7 +156,7 @@ module compbench_seq (
                 if (j > 0) sar[7 - j] = cmp;                   // previous trial's bit
                 sar[6 - j] = 1'b1;                             // this trial's bit
                 t <= sar; az <= 1'b1; en <= 1'b0;
-                repeat (7) @(posedge clk);                     // trial cycle 7
+                repeat (j > 0 ? 7 : rest0) @(posedge clk);     // trial cycle 7
                 az <= 1'b0; en <= 1'b1;
                 @(posedge clk);
             end
@@ -166,13 +189,17 @@ module compbench_seq (
             end else if (cmd == "T") begin
                 r = $fscanf(fd, "%d", a); t <= 7'(a);
             end else if (cmd == "K") begin
-                r = $fscanf(fd, "%d", a); calibrate(a);
+                r = $fscanf(fd, "%d", a); calibrate(a, 7);
+            end else if (cmd == "J") begin
+                calibrate(0, 0);
             end else if (cmd == "S") begin
                 r = $fscanf(fd, "%d %d %d %d %d", a, b, c, d, e); search(a, b, c, d, e);
             end else if (cmd == "R") begin
                 r = $fscanf(fd, "%d %d %d %d %d", a, b, c, d, e); search(a, xlast + b, c, d, e);
             end else if (cmd == "Q") begin
-                r = $fscanf(fd, "%d %d %d %d %d %d %d", a, b, c, d, e, f, g); quickframes(a, b, c, d, e, f, g);
+                r = $fscanf(fd, "%d %d %d %d %d %d %d", a, b, c, d, e, f, g); quickframes(a, b, c, d, e, f, g, 0);
+            end else if (cmd == "F") begin
+                r = $fscanf(fd, "%d %d %d %d %d %d %d", a, b, c, d, e, f, g); quickframes(a, b, c, d, e, f, g, 1);
             end else if (cmd == "E") begin
                 $display("SEQ END %0t", $time);
                 done = 1;

@@ -6,15 +6,17 @@ frames (design review F8).
 
 Four ngspice processes on the same deck and seed (one mismatch sample; the
 drawn threshold shifts of the main and nulling devices, printed by each,
-must agree), each ending in the conversion frames of trim_search (command Q
+must agree), each ending in the same conversion frames (FRAMES, command Q
 of the bench sequencer: a binary search on the first strobe of seven frames,
 +-8 mV, 128 uV resolution, and one on the nine later strobes of the last
-frame, +-8 mV, 32 uV resolution), after one of these histories:
-  b  trim_search's own sequence, imported from it: from the operating point
-     at code 64, the raw-offset search, the calibration as lagaz_sar runs it,
-     then the frames; its code is the calibrated code of the sample;
-  a  the calibrated code from the operating point on (t held at that code
-     for the whole run, the sequencer's t ignored), the frames at once;
+frame, +-8 mV, 32 uV resolution: wider than trim_search's bracketed
+searches, since a history may move the offset further), after one of these
+histories:
+  b  trim_search's calibration, imported from it (from the operating point
+     at code 64), then the frames; its code is the calibrated code of the
+     sample;
+  a  the operating point at the calibrated code (the sequencer starts there
+     and never sets the code), the frames at once;
   p  as a, then a train of strobes, one a clock, with the input held at
      +TRAIN_MV through 1 kohm, then the frames;
   n  the same with the input at -TRAIN_MV.
@@ -38,39 +40,18 @@ TRAIN_MV = 400.0          # within the sequencer's +-524 mV; a b9 strobe sees up
 TRAIN_STROBES = 32        # one a clock, as b8..b0 strobe (2 us)
 TRAIN = 11                # the train's search id (its decisions are only checked)
 FIRST, LAST = ts.FIRST, ts.LAST
-FRAMES = next(line for line in ts.PLAN if line.startswith("Q "))
+FRAMES = f"Q {FIRST} 0 4096 {LAST} 0 4096 7"
+CALIBRATION = [line for line in ts.PLAN if line.split()[0] in ("J", "K")]
 HISTORIES = ("b", "a", "p", "n")
 
 
-def fixed_code_deck(text, code, run_dir):
-    """The bench deck with t[6:0] held at code from the operating point on:
-    each bit's hold gate is tied to a constant in place of the 1 ns hold."""
-    Path(run_dir, "const.txt").write_text("0.0 1s 0s\n1.0e-09 1s 0s\n")
-    for k in range(7):
-        start = "hold1" if k == 6 else "hold0"
-        gate = "hor" if k == 6 else "hand"
-        old = f"Ah_td{k} [tq{k} {start}] td{k} {gate}"
-        new = f"Ah_td{k} [tq{k} one_d] td{k} hor" if (code >> k) & 1 else f"Ah_td{k} [tq{k} zero_d] td{k} hand"
-        if text.count(old) != 1:
-            raise cb.BenchError(f"the bench deck has no single hold gate {old!r}")
-        text = text.replace(old, new)
-    const = 'Aconst [one_d zero_d] constsrc\n.model constsrc d_source input_file="const.txt"\n'
-    return text.replace("Ahold [hold1 hold0] holdsrc\n", "Ahold [hold1 hold0] holdsrc\n" + const, 1)
-
-
 def run_fixed(env, run_dir, name, plan, code):
-    """One transient of the bench deck with the code held and the sequencer
-    running plan (which must not set T)."""
-    if any(line.split()[0] in ("T", "K") for line in plan):
+    """One transient of the bench deck from the operating point at code, the
+    sequencer running plan (which must not set the code)."""
+    if any(line.split()[0] in ("T", "K", "J") for line in plan):
         raise cb.BenchError(f"{name}: a plan with the code held sets no code")
-    cb.compile_sequencer(run_dir)
-    cb.write_plan(run_dir, plan)
-    text = cb.deck(env, cb.stop_time(plan), control_extra=cb.mismatch_print(env["netlist"]), title=name)
-    text = fixed_code_deck(text, code, run_dir)
-    out = cb.run_ngspice(text, run_dir, name)
-    decisions, codes, ended = cb.parse_sequencer(out)
-    if not ended:
-        raise cb.BenchError(f"{name}: the sequencer did not reach the end of its plan")
+    out, decisions, _ = cb.run_plan(env, run_dir, name, plan, code=code,
+                                    control_extra=cb.mismatch_print(env["netlist"]))
     return out, decisions
 
 
@@ -82,7 +63,8 @@ def train(sign):
 def main():
     env = cb.environment(BENCH)
     run_dir = env["dir"]
-    text_b, dec_b, codes = cb.run_plan(env, run_dir, "history_b", ts.PLAN, control_extra=cb.mismatch_print(env["netlist"]))
+    text_b, dec_b, codes = cb.run_plan(env, run_dir, "history_b", CALIBRATION + [FRAMES],
+                                        control_extra=cb.mismatch_print(env["netlist"]))
     if len(codes) != 1:
         raise cb.BenchError(f"expected one calibration code, got {codes}")
     code = codes[0]

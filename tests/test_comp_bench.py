@@ -1,9 +1,12 @@
 """Tests of the parsing parts of benches/compbench.py (the sequencer's
 lines, printed figures, the plan's length, mismatch tags)."""
 
+from pathlib import Path
+
 import pytest
 
 import compbench as cb
+import compmeasure as cm
 
 
 def test_parse_sequencer():
@@ -109,3 +112,81 @@ def test_offset_hook_refuses_a_main_device_off_inp(tmp_path):
     net.write_text(".subckt lagaz_comp inp inn\nX5 fn inn tail vss sg13_lv_nmos w=2u l=0.2u\n.ends lagaz_comp\n")
     with pytest.raises(cb.BenchError):
         cb.netlist_with_offset(net, 12.0, tmp_path)
+
+
+def run_sequencer(tmp_path, plan, code=64, vos_uv=3300, k_uv=700):
+    """The bench sequencer in Icarus against an ideal comparator of offset
+    vos_uv - k_uv * (code - 64) (tests/cases/seq_tb.sv); returns its lines."""
+    import shutil
+    import subprocess
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    cases = Path(__file__).resolve().parent / "cases"
+    vvp = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-P", f"seq_tb.VOS_UV={vos_uv}", "-P", f"seq_tb.K_UV={k_uv}",
+                    "-o", str(vvp), str(cases / "seq_tb.sv"), str(cb.SEQ_SOURCE)], check=True)
+    cb.write_plan(tmp_path, plan, code)
+    return subprocess.run(["vvp", "-n", str(vvp)], cwd=tmp_path, capture_output=True, text=True, check=True).stdout
+
+
+def end_edge(text):
+    """The rising edge (0 = the first) at which the sequencer printed END."""
+    ps = int(next(line.split()[2] for line in text.splitlines() if line.startswith("SEQ END")))
+    edge = (ps * 1e-12 - cb.T_EDGE0) / cb.PERIOD
+    assert edge == pytest.approx(round(edge))
+    return round(edge)
+
+
+def test_sequencer_calibration_and_frames(tmp_path):
+    """J calibrates from the operating point at code 64 to the largest code
+    whose offset is positive (3300 - 700 * 4 = +500 uV at code 68, -200 at
+    69); the frames then find that 500 uV on the first strobes and the train;
+    the plan's length is the sequencer's."""
+    plan = ["J", "Q 1 -500 480 2 -500 2048 4"]
+    text = run_sequencer(tmp_path, plan)
+    dec, codes, ended = cb.parse_sequencer(text)
+    assert ended and codes == [68]
+    assert end_edge(text) == cb.plan_edges(plan) - 1
+    assert [len(dec[1]), len(dec[2])] == [4, 9]
+    first, _ = cm.offset_mv(dec[1])
+    last, res = cm.offset_mv(dec[2])
+    assert first == pytest.approx(0.44) and last == pytest.approx(0.492) and res == pytest.approx(0.008)
+    # K 8, the controller's whole calibration, lands on the same code 15 cycles later
+    text = run_sequencer(tmp_path, ["K 8"])
+    assert cb.parse_sequencer(text)[1] == [68]
+    assert end_edge(text) == cb.plan_edges(["K 8"]) - 1 == cb.plan_edges(["J"]) - 1 + 15
+
+
+def test_sequencer_start_code_and_frames_from_tracking(tmp_path):
+    """The sequencer starts at start.txt's code; F is Q less the first
+    frame's cycle 0. At code 60 the ideal offset is 1100 + 2800 = 3900 uV,
+    past the first strobe's span (3.6 mV), inside the train's (4.08 mV)."""
+    for op in ("Q", "F"):
+        plan = [f"{op} 1 0 1920 2 0 2048 5"]
+        text = run_sequencer(tmp_path, plan, code=60, vos_uv=1100)
+        dec, codes, ended = cb.parse_sequencer(text)
+        assert ended and codes == []
+        assert end_edge(text) == cb.plan_edges(plan) - 1
+        with pytest.raises(cm.MeasureError):      # past the first strobe's span
+            cm.offset_mv(dec[1])
+        assert cm.offset_mv(dec[2])[0] == pytest.approx(3.9, abs=0.016)
+    assert cb.plan_edges(["F 1 0 1920 2 0 2048 5"]) == cb.plan_edges(["Q 1 0 1920 2 0 2048 5"]) - 1
+    (tmp_path / "start.txt").unlink()
+    out = subprocess_lines(tmp_path)
+    assert "SEQ ERROR no start.txt" in out
+
+
+def subprocess_lines(folder):
+    import subprocess
+    return subprocess.run(["vvp", "-n", str(folder / "tb.vvp")], cwd=folder, capture_output=True, text=True).stdout
+
+
+def test_deck_holds_the_start_code():
+    """The hold gates give the operating point the code that the sequencer
+    starts at: bit k of code 70 (1000110) through OR (1) or AND (0)."""
+    env = {"vdd": "1.2", "vref": "0.9", "vcm": "0.6", "corner": "tt", "header": "h", "netlist": "n"}
+    text = cb.deck(env, 1e-6, code=70)
+    for k in range(7):
+        gate = "hor" if (70 >> k) & 1 else "hand"
+        assert f"] td{k} {gate}\n" in text
+    assert "] td6 hor\n" in cb.deck(env, 1e-6) and "] td1 hand\n" in cb.deck(env, 1e-6)

@@ -36,13 +36,16 @@ FIRST, LAST = ts.FIRST, ts.LAST
 T_CAL, T_HOT = 27.0, 125.0
 FRAMES = 5
 HOT = f"F {FIRST} 0 1920 {LAST} 0 2048 {FRAMES}"     # first strobe: steps 1920 .. 240 uV; train: 2048 .. 16 uV
+# Simulator settings of both runs, measured on this bench's own decks (samples 1 and 2 at
+# tt, its corner): the same as trim_search's (doc/notes/comp_search_cost.md).
+OPTIONS, MAX_STEP = "klu", 10e-9
 
 
 def run(env, label, temp, plan, code):
     """One of the two runs at temp, from the operating point at code."""
     out = cb.run_plan(dict(env, temp=str(temp)), env["dir"], f"trim_drift_{label}", plan,
                       control_pre=f"option temp={temp}", control_extra=cb.mismatch_print(env["netlist"]),
-                      code=code, options=ts.OPTIONS, max_step=ts.MAX_STEP)
+                      code=code, options=OPTIONS, max_step=MAX_STEP)
     if f"TEMP = {temp:.6f}" not in out[0]:
         raise cb.BenchError(f"the {label} run did not run at {temp} C")
     return out

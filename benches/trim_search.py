@@ -53,8 +53,11 @@ PLAN = [
     "J",            # calibration from the operating point at code 64: 1 + 6 x 8 cycles, 7 strobes
     RESIDUAL,       # 3 frames of 7 cycles and one of 16: 4 + 9 strobes
 ]
-# Simulator settings of these decks (doc/notes/comp_search_cost.md).
-OPTIONS, MAX_STEP = "", 2e-9
+# Simulator settings of this deck, kept because they gave the reference's decisions,
+# codes and figures on samples 1 and 2 at tt and ss_cold (doc/notes/comp_search_cost.md):
+# KLU, and a 10 ns largest step (the idle cycles' points; 2 ns cost 31 a cycle). The
+# truncation tolerance stays XSPICE's 1: xtrtol 3 or 7 moved a decision of the train.
+OPTIONS, MAX_STEP = "klu", 10e-9
 
 
 def residuals(decisions, frames, train=9):

@@ -190,3 +190,19 @@ def test_deck_holds_the_start_code():
         gate = "hor" if (70 >> k) & 1 else "hand"
         assert f"] td{k} {gate}\n" in text
     assert "] td6 hor\n" in cb.deck(env, 1e-6) and "] td1 hand\n" in cb.deck(env, 1e-6)
+
+
+def test_trim_search_residuals_counts_and_worse():
+    """residuals() reads both searches, each of its own strobe count, and
+    fails on a missing search, a short one, or a flip outside its span."""
+    import trim_search as ts
+    first = [(-500, 0), (-20, 1), (-260, 0), (-140, 1)]            # flip in (-260, -140) uV
+    train = [(-500, 0), (1548, 1), (524, 1), (12, 1), (-244, 1), (-372, 0), (-308, 1), (-340, 0), (-324, 0)]
+    f, last, res = ts.residuals({ts.FIRST: first, ts.LAST: train}, 4)
+    assert (f, last, res) == (pytest.approx(0.2), pytest.approx(0.316), pytest.approx(0.06))
+    with pytest.raises(cb.BenchError):
+        ts.residuals({ts.FIRST: first[:3], ts.LAST: train}, 4)
+    with pytest.raises(cb.BenchError):
+        ts.residuals({ts.FIRST: first}, 4)
+    with pytest.raises(cm.MeasureError):
+        ts.residuals({ts.FIRST: [(x, 1) for x, _ in first], ts.LAST: train}, 4)

@@ -1,7 +1,5 @@
-"""Shared parts of the lagaz_comp benches (trim_range, trim_search, trim_drift).
-
-The comparator is simulated as signoff gives it ($SIGNOFF_NETLIST) under the
-corner's models ($SIGNOFF_HEADER), in $SIGNOFF_DIR, one ngspice process a
+"""Shared parts of the lagaz_comp benches: the comparator as signoff gives it
+($SIGNOFF_NETLIST, $SIGNOFF_HEADER, in $SIGNOFF_DIR), one ngspice process a
 run. Around it, as in the ADC:
 - VDD through 0.5 ohm; VREF from the bench through 1 ohm and 1 nH;
 - clk (16 MHz, 0.2 ns edges, 50 ohm) and the digital inputs az, en, t[6:0]
@@ -61,12 +59,10 @@ def compile_sequencer(run_dir):
 
 
 def first_stage_devices(netlist, drain, source):
-    """Instance names (lower case) of the MOS of the lagaz_comp subcircuit in
-    `netlist` whose channel joins `drain` and `source` (in either order): one
-    on the schematic (XM1 for fn, tail), the units of that device on the
-    extracted core (renamed, drain and source in either order). Found by
-    nets, not names or gates, so that both netlists, and a copy with its
-    gates rewired, serve alike."""
+    """Instance names (lower case) of the MOS of lagaz_comp in `netlist` whose
+    channel joins `drain` and `source` (either order): XM1 for fn, tail on the
+    schematic, that device's renamed units on the extracted core. Found by
+    nets, not names or gates, so that a copy with its gates rewired serves too."""
     inside, found = False, []
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
@@ -92,10 +88,9 @@ def device_sum(netlist, drain, source, param):
 
 def netlist_with_offset(netlist, extra_mv, run_dir):
     """A copy of the cell netlist with an ideal source of extra_mv in series
-    with the gate of the main device on inp (every unit of it: channel
-    between fn and tail, gate inp): a deliberate extra input offset of known
-    sign. Used by trim_search's test hook and by the adc bench's --vos-mv
-    (benches adc_vos_pos and adc_vos_neg)."""
+    with the gate of every unit of the main device on inp (channel fn-tail):
+    an extra input offset of known sign (trim_search's test hook, adc.py's
+    --vos-mv)."""
     names = set(first_stage_devices(netlist, "fn", "tail"))
     lines = Path(netlist).read_text().splitlines()
     inside = False
@@ -124,14 +119,10 @@ def pwl(points):
 def deck(env, stop, netlist=None, vref_ramp=None, control_extra="", save_extra="", title="lagaz_comp bench",
          options="", max_step=2e-9, code=64):
     """The bench deck around lagaz_comp with the sequencer. vref_ramp: rise
-    time of VREF from 0 V at t=0 (power-up), or None for VREF on from the start.
-    options: simulator options added to the configuration's (a `.options`
-    line); max_step: the transient's largest step (2 ns unless a bench's
-    measured settings say otherwise: after 5 ns steps the solver's step
-    collapsed at clock edges, doc/notes/comp_timestep_edge.md); code: the
-    trim code of the operating point (write_plan gives the sequencer the
-    same). A fallback to a transient operating point fails the run
-    (run_ngspice): it leaves the latch metastable."""
+    time of VREF from 0 V (power-up), or None; options: a `.options` line
+    added to the configuration's; max_step: the largest step (2 ns unless a
+    bench measured its own, doc/notes/comp_timestep_edge.md); code: the
+    operating point's trim code (write_plan gives the sequencer the same)."""
     vdd, vref, vcm = float(env["vdd"]), float(env["vref"]), float(env["vcm"])
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
     netlist = netlist or env["netlist"]
@@ -235,7 +226,8 @@ echo "BENCH_DONE"
 
 def run_ngspice(deck_text, run_dir, name):
     """Writes NAME.sp in run_dir, runs ngspice there, returns its output.
-    Raises BenchError when ngspice fails or the deck did not run to its end."""
+    Raises BenchError when ngspice fails, falls back to a transient operating
+    point (it leaves the latch metastable) or stops before the deck's end."""
     run_dir = Path(run_dir)
     path = run_dir / f"{name}.sp"
     path.write_text(deck_text)
@@ -304,9 +296,8 @@ def figure(text, name):
 
 
 def write_plan(run_dir, lines, code=64):
-    """The sequencer's program (plan.txt), its start code (start.txt: the
-    operating point's, as deck(code=...) holds it) and the bench clock
-    (clock.txt), which runs a cycle past the plan's last edge."""
+    """The sequencer's program (plan.txt), its start code (start.txt, as
+    deck(code=...)) and the clock (clock.txt, a cycle past the last edge)."""
     Path(run_dir, "plan.txt").write_text("\n".join(lines) + "\nE\n")
     Path(run_dir, "start.txt").write_text(f"{code}\n")
     edges = plan_edges(lines) + 1
@@ -342,14 +333,12 @@ def plan_edges(lines):
 
 
 def stop_time(lines):
-    """End of the transient: half a cycle after the plan's last edge, so that
-    the sequencer reaches its end (a sequencer stopped inside a task aborts vvp)."""
+    """Half a cycle after the plan's last edge (vvp stopped inside a task aborts)."""
     return T_EDGE0 + (plan_edges(lines) - 0.5) * PERIOD
 
 
 def main_guard(bench, body):
-    """Runs body(); a failed simulation or measure ends the bench with a
-    non-zero exit, before any figure is printed."""
+    """Runs body(); a failed simulation or measure exits non-zero, before any figure."""
     try:
         body()
     except (BenchError, MeasureError) as err:
@@ -533,10 +522,9 @@ def read_columns(path, ncol):
 
 def run_plan(env, run_dir, name, plan, netlist=None, control_pre="", control_extra="", save_extra="",
              code=64, options="", max_step=2e-9):
-    """One transient of the bench deck with the sequencer running `plan`
-    from the operating point at `code` (az=1, input off); returns (ngspice
-    output, decisions, calibration codes). Raises when the sequencer did not
-    reach the end of its plan."""
+    """One transient with the sequencer running `plan` from the operating
+    point at `code` (az=1, input off): (ngspice output, decisions, calibration
+    codes). Raises when the sequencer did not reach the end of its plan."""
     compile_sequencer(run_dir)
     write_plan(run_dir, plan, code)
     text = deck(env, stop_time(plan), netlist=netlist, control_extra=control_extra,
@@ -551,8 +539,7 @@ def run_plan(env, run_dir, name, plan, netlist=None, control_pre="", control_ext
 
 
 def mismatch_tags(text):
-    """The drawn threshold shifts printed by mismatch_print (to check that two
-    ngspice processes simulated the same mismatch sample)."""
+    """The threshold shifts printed by mismatch_print (two runs, one sample?)."""
     tags = {}
     for line in text.splitlines():
         m = re.match(r"^\s*(@n\.xdut\.\w+\.nsg13_lv_nmos\[delvto\])\s*=\s*([-+0-9.eE]+)", line)

@@ -38,7 +38,7 @@ FRAMES = 5
 HOT = f"F {FIRST} 0 1920 {LAST} 0 2048 {FRAMES}"     # first strobe: steps 1920 .. 240 uV; train: 2048 .. 16 uV
 # Simulator settings of both runs, measured on this bench's own decks (samples 1 and 2 at
 # tt, its corner): the same as trim_search's (doc/notes/comp_search_cost.md).
-OPTIONS, MAX_STEP = "klu", 10e-9
+OPTIONS, MAX_STEP = "klu", 2e-9
 
 
 def run(env, label, temp, plan, code):

@@ -55,9 +55,10 @@ PLAN = [
 ]
 # Simulator settings of this deck, kept because they gave the reference's decisions,
 # codes and figures on samples 1 and 2 at tt and ss_cold (doc/notes/comp_search_cost.md):
-# KLU, and a 10 ns largest step (the idle cycles' points; 2 ns cost 31 a cycle). The
-# truncation tolerance stays XSPICE's 1: xtrtol 3 or 7 moved a decision of the train.
-OPTIONS, MAX_STEP = "klu", 10e-9
+# KLU. The largest step stays 2 ns (with 10 ns the sequencer's Icarus saw time reversals
+# at clock edges, doc/notes/comp_cosim_time_reversal.md), and the truncation tolerance
+# XSPICE's 1 (xtrtol 3 or 7 moved a decision of the train).
+OPTIONS, MAX_STEP = "klu", 2e-9
 
 
 def residuals(decisions, frames, train=9):

@@ -13,9 +13,10 @@ the comparison of decisions did not look for.
 Cause: after a long step up to a clock edge the solver rejects the step
 past the edge and goes back by up to 6 ns, behind a time at which d_cosim
 has already let Icarus run; Icarus cannot go back. With 2 ns as the
-largest step no run showed it (about 40 runs of these decks), with KLU or
-Sparse; with truncation tolerance 7 it did not show either (the steps then
-shrink before the edge), but that setting moves decisions.
+largest step none of 31 runs of these decks and of the bench before showed
+it (19 with Sparse, 12 with KLU); with truncation tolerance 7 and 10 ns it
+did not show either (the steps then shrink before the edge), but that
+setting moves decisions.
 
 Fix: the benches keep the 2 ns largest step; the message fails the run
 (compbench.run_ngspice reads lines that start with "Error"), so a digital

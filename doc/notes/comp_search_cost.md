@@ -47,7 +47,7 @@ that is already their end state; the first strobe was searched over
   run shows that settling at each corner).
 - The residual is bracketed by the calibration: the code kept is the last
   one at which a trial said 1 with the next code saying 0, so Vos lies
-  between 0 and one step (at most 1 mV; 0.77 mV at most in run F). The
+  between 0 and one step (at most 1 mV; run F measured steps of at most 0.768 mV). The
   first strobe's search spans Vos from -0.34 to +1.34 mV in 4 frames
   (120 uV brackets, 0.06 mV half-width; 0.34 mV of margin for the
   offset's history between trials and frames, design review F8, seen at
@@ -65,7 +65,7 @@ that is already their end state; the first strobe was searched over
 - 87 rising edges and 20 strobes a trim_search sample against 132 and 30.
 
 What the change of bench did to the figures (signoff sim, reference
-settings, samples 1 and 2; before: today's bench at c277423, after: commit
+settings, samples 1 and 2; before: the bench of c277423, after: the tree of
 dd82d7f): the codes are the same (tt 62, 73; ss_cold 61, 73); the first
 strobe read tt 0.320 and 0.064 mV before (128 uV brackets) and 0.200 and
 0.080 after (120 uV brackets), ss_cold 0.320 and 0.448 before, 0.320 and

@@ -47,8 +47,8 @@ that is already their end state; the first strobe was searched over
   run shows that settling at each corner).
 - The residual is bracketed by the calibration: the code kept is the last
   one at which a trial said 1 with the next code saying 0, so Vos lies
-  between 0 and one step (at most 1 mV; run F measured steps of at most 0.768 mV). The
-  first strobe's search spans Vos from -0.34 to +1.34 mV in 4 frames
+  between 0 and one step (at most 1 mV; run F's steps were at most
+  0.768 mV). The first strobe's search spans Vos from -0.34 to +1.34 mV in 4 frames
   (120 uV brackets, 0.06 mV half-width; 0.34 mV of margin for the
   offset's history between trials and frames, design review F8, seen at
   most 0.128 mV). The train of nine strobes b8..b0 carries its own search

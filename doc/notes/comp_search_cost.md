@@ -162,3 +162,14 @@ The decisions of these runs are the same as those of the runs of dd82d7f
 with the reference settings. At about 3.1 CPU-minutes a sample,
 residual_offset's 40 samples would take about 125 CPU-minutes of CI
 (236 before) and residual_hot's 10 about 31 (57).
+
+Where a sample's time goes now (tt sample 1's deck of that run, paused
+at each phase's end as above, 6 to 8 other simulations on the machine;
+user CPU 182 s): operating point 1 s (KLU); calibration (49 cycles, 7
+strobes) 5,583 time points, 16,705 iterations, 86 s; first-strobe frames
+(28 cycles, 4 strobes) 3,137, 9,430, 43 s; train (9 strobes) 3,643,
+11,750, 52 s; 12,374 time points and 37,905 iterations in all. Device
+load is now 155 of the 181 s and factoring 14 s (257 of 698 with Sparse),
+so the next lever is the cell's device count, not the solver; the
+calibration's 42 az cycles (about 60 time points each, the trim nodes
+settling after each code step) are half of its cost.

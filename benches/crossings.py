@@ -430,7 +430,7 @@ def report():
     lines += ["", "## Each mismatch sample", "",
               "trim_search (row residual_offset: residual_mv <= 1.5 mV), in mV but code:", ""]
     lines += sample_table(points, "trim_search", ["residual_mv", "residual_first_mv", "residual_last_mv",
-                                                  "residual_res_mv", "raw_offset_mv", "code"], rows)
+                                                  "residual_res_mv", "code"], rows)
     lines += ["", "trim_range (rows trim_range: range_mv >= 25 mV; trim_step: step_max_mv <= 1 mV; "
                   "trim_settle: settle_max_ns <= 437 ns; powerup_settle: powerup_trim_settle_ns <= 3000 ns):", ""]
     lines += sample_table(points, "trim_range", ["range_mv", "step_max_mv", "step_end_mv", "vos0_mv", "vos64_mv",

@@ -86,8 +86,10 @@ CODES = (0, 1, 63, 64, 65, 126, 127)
 # doc/notes/trim_range_cost.md. KLU's operating point needs gmin stepping
 # (ngspice warns of a singular matrix first). Not kept: truncation tolerance
 # 7 (other decisions), a 10 ns step in the code-step run (settling times
-# 1.5 to 3 ns shorter).
-SEARCH_OPTIONS, SEARCH_MAX_STEP = "klu", 10e-9
+# 1.5 to 3 ns shorter), and in the search, although its decisions were the
+# reference's: with a 10 ns step the sequencer's Icarus can be asked to go
+# back in time at a clock edge (doc/notes/comp_cosim_time_reversal.md).
+SEARCH_OPTIONS, SEARCH_MAX_STEP = "klu", 2e-9
 SETTLE_OPTIONS = "klu"
 SETTLE_SEGMENT = 1.6e-6     # the slowest step's tail (64 -> 32, ss_cold) moves its end value 1.2 ns
 POWERUP_OPTIONS = "klu"

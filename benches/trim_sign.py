@@ -39,9 +39,10 @@ PLAN = [
     "T 127", "W 6", "S 227 0 65536 8 1",  # +-128 mV, 1 mV: Vos(127)
 ]
 SEARCHES = {64: 164, 0: 200, 127: 227}
-# Beyond signoff's [spice] options: KLU and a 10 ns largest step (against 2 ns) gave the
-# same decisions as the reference at tt and ss_cold (doc/notes/trim_range_cost.md).
-OPTIONS, MAX_STEP = "klu", 10e-9
+# Beyond signoff's [spice] options: KLU, with the reference's 2 ns largest step, gave the
+# same decisions as the reference at tt and ss_cold (doc/notes/trim_range_cost.md; a 10 ns
+# step can send the sequencer back in time, doc/notes/comp_cosim_time_reversal.md).
+OPTIONS, MAX_STEP = "klu", 2e-9
 
 
 def main():

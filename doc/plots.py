@@ -107,13 +107,14 @@ def footer(fig, run):
              va="bottom", fontsize=7, color="0.4")
 
 
-def offset_histogram(results, run, out):
+def offset_histogram(results, offsets, run, out):
+    """Raw offsets from `make offsets` (its results in `offsets`), residuals
+    from the signoff run's trim_search."""
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     raw, res = {}, {}
     for corner in CORNERS:
-        figs = samples(results, "trim_search", corner)
-        raw[corner] = [f["raw_offset_mv"] for f in figs]
-        res[corner] = [f["residual_mv"] for f in figs]
+        raw[corner] = [f["raw_offset_mv"] for f in samples(offsets, "raw_offset", corner)]
+        res[corner] = [f["residual_mv"] for f in samples(results, "trim_search", corner)]
     axes[0].hist([raw[c] for c in CORNERS], bins=12, stacked=True, label=CORNERS)
     axes[0].set_xlabel("raw offset before trim (mV)")
     axes[0].set_ylabel("mismatch samples")
@@ -152,7 +153,6 @@ CHARACTERISTICS = [
     ("Top-plate parasitic Cp/C_side", "model", "cp_pct", "sndr", "%", 1, "transistor run of the array and its switches", None),
     ("Comparator noise, input-referred (estimate)", "model", "noise_comp_uv", "sndr", "uV rms", 1, ".noise of the first stage in evaluation, integrated over the integration time: an estimate", None),
     ("Sampling noise 2kT/C", "model", "ktc_uv", "sndr", "uV rms", 1, "differential, at the corner's temperature", None),
-    ("Raw comparator offset before trim", "trim_search", "raw_offset_mv", "residual_offset", "mV", 1, "10 mismatch samples a corner", None),
     ("Residual offset after trim", "trim_search", "residual_mv", "residual_offset", "mV", 1, "10 mismatch samples a corner, magnitude", None),
     ("Trim range (signed)", "trim_range", "range_mv", "trim_range", "mV", 1, "min(Vos(0) - Vos(64), Vos(64) - Vos(127))", None),
     ("Trim step, largest", "trim_range", "step_max_mv", "trim_step", "mV", 1, "adjacent codes", None),
@@ -326,6 +326,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", required=True, help="the run's name in the datasheet, e.g. C")
     parser.add_argument("--results", default=str(ROOT / "build/signoff/lagaz"))
+    parser.add_argument("--offsets", default=str(ROOT / "build/offsets"),
+                        help="results of make offsets (the raw offsets before trim)")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     parser.add_argument("--table", action="store_true", help="print the characteristics table")
     args = parser.parse_args()
@@ -333,7 +335,7 @@ def main():
     if args.table:
         print(table(results, args.run))
         return
-    offset_histogram(results, args.run, out)
+    offset_histogram(results, Path(args.offsets), args.run, out)
     sndr_curves(results, args.run, out)
     worst = min(CORNERS, key=lambda c: printed(results / "spec" / "model" / c / "command.log")["sndr_db"])
     dnl_inl(results, args.run, out, worst)

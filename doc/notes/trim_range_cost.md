@@ -66,6 +66,19 @@ left (`ngspice -b`), the nominal core.
 | power-up | klu | tt | equal | 424 (424) | 4.1 (6.4) |
 | trim_sign | klu, 10 ns | tt | 21 of 21 equal; Vos and range equal (39.936 mV) | 8,569 (9,182) | 139 (240) |
 | trim_sign | klu, 10 ns | ss_cold | 21 of 21 equal; Vos and range equal (37.888 mV) | 9,397 (10,047) | 123 (182) |
+| search | klu, 2 ns (kept) | tt | 57 of 57 equal; every figure equal | 25,156 (25,189) | 403 (whole bench, signoff sim) |
+| search | klu, 2 ns (kept) | ss_cold | 57 of 57 equal; every figure equal | 26,642 (26,565) | 431 (whole bench, signoff sim) |
+| trim_sign | klu, 2 ns (kept) | tt | 21 of 21 equal; range 39.936 mV | 9,168 (9,182) | 128 (signoff sim) |
+| trim_sign | klu, 2 ns (kept) | ss_cold | 21 of 21 equal; range 37.888 mV | 10,032 (10,047) | 140 (signoff sim) |
+
+The searches keep the 2 ns largest step with KLU: with 10 ns the same
+sequencer decks of trim_search and trim_drift reported time reversals in
+Icarus at clock edges (doc/notes/comp_cosim_time_reversal.md), which the
+runs here did not show but which a run at another corner may meet. The
+2 ns rows are `signoff sim signoff/lagaz.toml trim_range|trim_sign --corner
+tt|ss_cold -j 1` of the merged benches, four at once with one to three
+other simulations beside them, decisions compared line by line with the
+reference runs of the same plan.
 
 KLU's operating point starts with "singular matrix" at an rppd node and
 converges by gmin stepping (doc/notes/comp_op_klu.md saw it fail once on

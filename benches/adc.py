@@ -3,20 +3,27 @@
 
 VDD and VREF ramp from 0 V, rst_n is released, the power-up calibration runs
 with the first input already present (design review D6), then eight DC
-inputs spread over +-0.8 V, each in the middle of a nominal code, are
-converted and read on dvalid (design review D1). Printed: fit_err_lsb,
-gain_err_pct, fs_v, zero_mv, power_uw (VDD and VREF over seven whole
-conversions; power_vdd_uw and power_vref_uw apart), trim_code and code1..code8, vin1_mv..vin8_mv.
+inputs spread over +-0.8 V, each at the centre of the code that the model
+gives it at this corner (below), are converted and read on dvalid (design
+review D1). Printed: fit_err_lsb, gain_err_pct, fs_v, zero_mv, power_uw
+(VDD and VREF over seven whole conversions; power_vdd_uw and power_vref_uw
+apart), trim_code and code1..code8, vin1_mv..vin8_mv.
 
 Model against transistors (row model_agreement): before the ADC's run, the
-model's block runs are made here at the same corner, in the same folder
-(benches/modelbench.py: top-plate parasitic, comparator, sampling switch),
-and the model converts the same eight inputs with nominal capacitors (the
-transistor run has no mismatch draw), no noise (the transistor run has none:
-ngspice's devices are silent in transient) and no residual offset (the
-nominal comparator's offset after trim lies within half a trim step, about
-0.2 LSB, of a sign that the model does not know). Printed: model_code1..8
-and model_diff_lsb, the largest |code_i - model_code_i|.
+model's block runs that its DC codes read are made here at the same corner,
+in the same folder (benches/modelbench.py: top-plate parasitic with the
+comparator strobing, sampling switch; not the comparator's noise or
+integration time), and the model converts the inputs with nominal
+capacitors (the transistor run has no mismatch draw), no noise (the
+transistor run has none: ngspice's devices are silent in transient) and no
+residual offset (the nominal comparator's offset after trim lies within
+half a trim step, about 0.2 LSB, of a sign that the model does not know).
+The eight nominal inputs (dcfit.dc_inputs) are first moved to the centres of
+the model's codes (lagaz_model.code_centre), so each lies half a code from
+the model's transitions. Printed: model_code1..8, model_margin1..8_lsb (the
+input's distance to the model's nearer transition, in that code's width),
+model_margin_lsb (the smallest), model_cp_pct and model_boot_gain, and
+model_diff_lsb, the largest |code_i - model_code_i|.
 
 Sources: VDD through 0.5 ohm, VREF through 1 ohm and 1 nH, clock
 and rst_n through 50 ohm and 1 kohm with 0.2 ns and 1 ns edges, each input
@@ -189,14 +196,22 @@ def main():
             netlist = compbench.netlist_with_offset(netlist, args.vos_mv, folder)
         except compbench.BenchError as err:
             sys.exit(f"adc: {err}")
-    model_codes = None
+    model_codes = blocks = None
     if args.vos_mv is None:
+        # The model at this corner (Cp and the sampling switch; the comparator's noise and
+        # integration time are the model bench's, not read here), then each input moved to
+        # the centre of the code that the model gives it, before the transistors run.
         try:
-            array, params, _ = modelbench.block_parameters(env, folder)
+            array, params, blocks = modelbench.block_parameters(env, folder, comparator=False)
+            nominal = (lagaz_model.draw_side(array), lagaz_model.draw_side(array))
+            centres = [lagaz_model.code_centre(v, array, nominal, params) for v in vin]
         except (compbench.BenchError, modelbench.cm.MeasureError, lagaz_model.ModelError) as err:
             sys.exit(f"adc: model: {err}")
-        nominal = (lagaz_model.draw_side(array), lagaz_model.draw_side(array))
+        vin = [centre for _, centre, _, _ in centres]
         model_codes = [int(c) for c in lagaz_model.convert(vin, 0.0, array, nominal, params)]
+        if model_codes != [code for code, _, _, _ in centres]:
+            sys.exit(f"adc: model: the centred inputs read {model_codes}, not their codes")
+        margins = [lagaz_model.transition_margin_lsb(v, lower, upper) for v, (_, _, lower, upper) in zip(vin, centres)]
     (folder / "lagaz_sar.vvp").unlink(missing_ok=True)
     (folder / "lagaz_sar.vvp").symlink_to(ROOT / "build" / "lagaz_sar.vvp")
     (folder / "lagaz_adc_top.spice").write_text(top_only(ROOT / "build" / "xschem" / "lagaz_adc.spice"))
@@ -238,8 +253,12 @@ def main():
         print(f"vin{i}_mv = {1e3 * v:.4f}")
         print(f"code{i} = {code}")
     if model_codes is not None:
-        for i, code in enumerate(model_codes, 1):
+        for i, (code, margin) in enumerate(zip(model_codes, margins), 1):
             print(f"model_code{i} = {code}")
+            print(f"model_margin{i}_lsb = {margin:.4f}")
+        print(f"model_margin_lsb = {min(margins):.4f}")
+        print(f"model_cp_pct = {blocks['cp_pct']:.4f}")
+        print(f"model_boot_gain = {blocks['boot_gain']:.6f}")
         print(f"model_diff_lsb = {max(abs(a - b) for a, b in zip(codes, model_codes))}")
 
 

@@ -5,13 +5,18 @@ $SIGNOFF_DIR; nothing is read from another bench or kept between runs.
 
 1. Top-plate parasitic (model_cp): both arrays as in lagaz_adc (P: dn = hi,
    up = lo; N: dn = lo, up = hi), each top plate loaded by its lagaz_boot and
-   one input of lagaz_comp (clock held high, en = 0, code 64; its az switches
-   hold the tops at its vcm tap until 15 ns). The boots sample vcm (through
-   100 ohm) and open at 120 ns; hi[8] rises at 150 ns through a kit buffer
-   (sg13g2_buf_2, as in the top). The differential step of the top plates,
+   one input of lagaz_comp, the comparator strobing as in a conversion: one
+   frame of lagaz_sar at 16 MHz (az in cycle 0, smp in cycles 1-5, en from
+   cycle 6, each line through the kit buffer that lagaz_adc gives it, the
+   clock through a sg13g2_buf_4), inputs 10 mV either side of vcm, trim code
+   64, and hi[8] rising on the edge of cycle 7 (b9 = 1). The tops are read
+   0.1 ns before the b9 and the b8 strobes begin, when the comparator
+   samples them; the differential step between the two,
    dV = -VREF (C_P,dn8 + C_N,up8) / (C_side + Cp), gives
        Cp / C_side = VREF (n_P + n_N) / (units |dV|) - 1
-   with the unit counts read from the lagaz_cdac netlist.
+   with the unit counts read from the lagaz_cdac netlist
+   (doc/notes/model_gain.md: with the comparator resting instead, Cp/C_side
+   read 2.7331 % against 2.7312 % at tt).
 2. Comparator (model_comp_noise, model_comp_tint): lagaz_comp's first stage in
    evaluation (compbench.noise_deck: operating point and .noise at code 64):
    gm_ratio r and tap spacing delta, so the trim step 2 delta r; the
@@ -57,6 +62,9 @@ BOOT_AMP_V = 0.44              # single-ended, about -0.09 dB of a side's full s
 T_SMP_FALL = 6 * PERIOD        # in each frame (the controller's cycle 6)
 T_HOLD_READ = 30e-9            # after it: the b9 strobe's edge is 31 ns after
 TINT_PLAN = ["A 0", "C 1", "W 2", "S 1 0 1000 2 1"]
+CP_VIN_V = 0.02                # differential input of the Cp run
+CP_STROBE_B9 = 6.5 * PERIOD    # the clock's fall in cycle 6: the b9 strobe begins
+CP_STROBE_B8 = 7.5 * PERIOD    # and in cycle 7, 31 ns after hi[8] moved
 
 
 def netlist_text(env):
@@ -74,7 +82,19 @@ def cp_deck(env):
     p_pins = " ".join([f"hi{k}" for k in range(8, -1, -1)] + [f"lo{k}" for k in range(8, -1, -1)])
     n_pins = " ".join([f"lo{k}" for k in range(8, -1, -1)] + [f"hi{k}" for k in range(8, -1, -1)])
     idle = "\n".join([f"Vhi{k} hi{k} 0 DC 0" for k in range(8)] + [f"Vlo{k} lo{k} 0 DC 0" for k in range(9)])
-    return f"""* model_cp: top-plate parasitic of the arrays loaded as in lagaz_adc, at {env['corner']}
+
+    def line(t_rise, t_fall=None):
+        """A controller output: high from the rising clock edge t_rise (to t_fall),
+        50 ps after the edge, 0.1 ns ramps."""
+        points = [(0.0, 0.0), (t_rise + 50e-12, 0.0), (t_rise + 150e-12, vdd)]
+        if t_fall is not None:
+            points += [(t_fall + 50e-12, vdd), (t_fall + 150e-12, 0.0)]
+        return cb.pwl(points)
+
+    az = cb.pwl([(0.0, vdd), (PERIOD + 50e-12, vdd), (PERIOD + 150e-12, 0.0)])
+    t_b9, t_b8 = CP_STROBE_B9, CP_STROBE_B8
+    return f"""* model_cp: top-plate parasitic of the arrays loaded as in lagaz_adc, the comparator
+* strobing as in a conversion, at {env['corner']}
 .include "{env['header']}"
 .include "{env['netlist']}"
 Vsup vdd 0 DC {vdd}
@@ -84,23 +104,27 @@ Rref vref_s vref_l 1
 Lref vref_l vref 1n
 XRdref vref vref_dc 0 rsil w=8e-6 l=4e-6 m=1 b=0
 XCdref vref_dc 0 cap_cmim w=115e-6 l=115e-6 m=1
-* inputs at vcm through 100 ohm; smp high 20-120 ns, az high until 15 ns, each through a kit buffer
-Vinp vinp_s 0 DC {vcm}
+* inputs 10 mV either side of vcm through 100 ohm (a clear b9 = 1, as the hi[8] step assumes)
+Vinp vinp_s 0 DC {vcm + CP_VIN_V / 2}
 Rinp vinp_s vinp 100
-Vinn vinn_s 0 DC {vcm}
+Vinn vinn_s 0 DC {vcm - CP_VIN_V / 2}
 Rinn vinn_s vinn 100
-Vsmp smp_c 0 PWL(0 0 20n 0 20.1n {vdd} 120n {vdd} 120.1n 0)
-Xbsmp smp smp_c vdd 0 sg13g2_buf_2
-Vaz az_c 0 PWL(0 {vdd} 15n {vdd} 15.1n 0)
+* One conversion frame of lagaz_sar at 16 MHz, each line through the kit buffer that lagaz_adc
+* gives it: clk rises at 0, P, 2P ...; az in cycle 0, smp in cycles 1-5, en from cycle 6 (the
+* strobe, NOT clk AND en, is the low half of cycles 6 and 7: b9, then b8); hi[8] rises at the
+* edge of cycle 7 (b9 = 1); the other lines held low; trim code 64
+Vclk clk_c 0 PULSE(0 {vdd} 0 0.1n 0.1n {PERIOD / 2 - 0.1e-9:.6e} {PERIOD:.6e})
+Xbclk clk clk_c vdd 0 sg13g2_buf_4
+Vaz az_c 0 {az}
 Xbaz az az_c vdd 0 sg13g2_buf_1
-* the comparator resting: clock held high, en = 0 (no strobe), code 64
-Vclk clk 0 DC {vdd}
-Ven en 0 DC 0
+Vsmp smp_c 0 {line(PERIOD, 6 * PERIOD)}
+Xbsmp smp smp_c vdd 0 sg13g2_buf_2
+Ven en_c 0 {line(6 * PERIOD)}
+Xben en en_c vdd 0 sg13g2_buf_1
+Vhi8 hi8_c 0 {line(7 * PERIOD)}
+Xbhi8 hi8 hi8_c vdd 0 sg13g2_buf_2
 Vt6 t6 0 DC {vdd}
 {chr(10).join(f'Vt{k} t{k} 0 DC 0' for k in range(6))}
-* hi[8] rises at 150 ns through a kit buffer; the other lines held low
-Vhi8 hi8_c 0 PWL(0 0 149.95n 0 150.05n {vdd})
-Xbhi8 hi8 hi8_c vdd 0 sg13g2_buf_2
 {idle}
 Xbootp vinp topp smp vdd 0 lagaz_boot
 Xbootn vinn topn smp vdd 0 lagaz_boot
@@ -110,12 +134,13 @@ Xdacn topn {n_pins} vref vdd 0 lagaz_cdac
 Xcomp topp topn clk en az t6 t5 t4 t3 t2 t1 t0 outp outn vref vdd 0 lagaz_comp
 .control
 save v(topp) v(topn) v(vref)
-tran 0.5n 310n 0 2n
-meas tran dp0 find v(topp) at=149n
-meas tran dn0 find v(topn) at=149n
-meas tran dp1 find v(topp) at=300n
-meas tran dn1 find v(topn) at=300n
-meas tran vref1 find v(vref) at=300n
+tran 0.5n {t_b8 + 1e-9:.6e} 0 2n
+* the tops 0.1 ns before the b9 and the b8 strobes begin (the clock's falling edges)
+meas tran dp0 find v(topp) at={t_b9 - 0.1e-9:.6e}
+meas tran dn0 find v(topn) at={t_b9 - 0.1e-9:.6e}
+meas tran dp1 find v(topp) at={t_b8 - 0.1e-9:.6e}
+meas tran dn1 find v(topn) at={t_b8 - 0.1e-9:.6e}
+meas tran vref1 find v(vref) at={t_b8 - 0.1e-9:.6e}
 let step_diff = (dp1 - dn1) - (dp0 - dn0)
 print step_diff vref1
 echo "BENCH_DONE"
@@ -267,14 +292,22 @@ def boot_figures(env, run_dir):
     return coef, rms, 20 * math.log10(max(hd3, 1e-12))
 
 
-def block_parameters(env, run_dir, vos_v=0.0):
-    """Runs the three block runs at env's corner; returns (array, Params,
-    figures). The residual offset is left at vos_v: the caller draws it
-    within +-step/2."""
+def block_parameters(env, run_dir, vos_v=0.0, comparator=True):
+    """Runs the block runs at env's corner; returns (array, Params, figures).
+    The residual offset is left at vos_v: the caller draws it within
+    +-step/2. comparator=False leaves out the comparator's runs (noise, trim
+    step, integration time): the model is then noiseless, for a caller that
+    reads DC codes alone (bench adc)."""
     array = lm.read_array(netlist_text(env))
     cp_f, step_diff, cp_ratio = cp_figures(env, run_dir, array)
-    noise, trim_step, tint, gm_ratio, delta = comparator_figures(env, run_dir)
+    if comparator:
+        noise, trim_step, tint, gm_ratio, delta = comparator_figures(env, run_dir)
     coef, rms, hd3_db = boot_figures(env, run_dir)
+    if not comparator:
+        params = lm.Params(vref_v=float(env["vref"]), vcm_v=float(env["vcm"]), cp_f=cp_f,
+                           temp_c=float(env["temp"]), noise_cmp_v=0.0, vos_v=vos_v, boot=coef)
+        return array, params, {"cp_pct": 100 * cp_ratio, "cp_ff": cp_f * 1e15, "msb_step_mv": step_diff * 1e3,
+                               "boot_gain": coef[1], "boot_fit_rms_uv": rms * 1e6}
     params = lm.Params(vref_v=float(env["vref"]), vcm_v=float(env["vcm"]), cp_f=cp_f,
                        temp_c=float(env["temp"]), noise_cmp_v=noise, vos_v=vos_v, boot=coef)
     c_tot = lm.draw_side(array).c_side_f + cp_f

@@ -302,6 +302,46 @@ def convert(vin_v, slope_v_per_s, array, sides, params, rng=None):
 
 
 # ---------------------------------------------------------------------------
+# Code centres (the whole-ADC bench's inputs)
+
+def transition_v(code, near_v, array, sides, params, window_v=0.02, steps=60):
+    """The noiseless transition into `code` (the lowest input that reads
+    `code` or more), found by bisection within +-window_v of near_v."""
+    lo, hi = near_v - window_v, near_v + window_v
+    if not (convert([lo], 0.0, array, sides, params)[0] < code <= convert([hi], 0.0, array, sides, params)[0]):
+        raise ModelError(f"transition into code {code} is not within {window_v} V of {near_v} V")
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        if convert([mid], 0.0, array, sides, params)[0] >= code:
+            hi = mid
+        else:
+            lo = mid
+    return (lo + hi) / 2
+
+
+def code_centre(near_v, array, sides, params):
+    """(code, centre, lower, upper) of the code that the noiseless model gives
+    near_v: its transitions in and out, and the input half way between them."""
+    if not math.isfinite(near_v):
+        raise ModelError(f"input {near_v!r} is not a finite number")
+    code = int(convert([near_v], 0.0, array, sides, params)[0])
+    if not 0 < code < 2 ** array.bits - 1:
+        raise ModelError(f"{near_v} V reads code {code}: an end code has no centre")
+    lower = transition_v(code, near_v, array, sides, params)
+    upper = transition_v(code + 1, near_v, array, sides, params)
+    return code, (lower + upper) / 2, lower, upper
+
+
+def transition_margin_lsb(vin_v, lower_v, upper_v):
+    """Distance of vin_v from the nearer of its code's transitions, in that
+    code's width (0.5 at the centre, 0 on a transition)."""
+    width = upper_v - lower_v
+    if not (math.isfinite(vin_v) and width > 0 and lower_v <= vin_v <= upper_v):
+        raise ModelError(f"{vin_v} V is not inside its code [{lower_v}, {upper_v}] V")
+    return min(vin_v - lower_v, upper_v - vin_v) / width
+
+
+# ---------------------------------------------------------------------------
 # Stimuli
 
 def coherent_sine(samples, cycles, amp_v, f_sample_hz):

@@ -179,3 +179,88 @@ def test_one_pin_on_two_nets_fails():
         "XMNA2 ba2 dn[2]", "XMNA2 ba2 dn[3]")
     with pytest.raises(lm.ModelError, match="drives two nets"):
         lm.read_array(text, "cdac_small")
+
+
+def test_code_centres_of_the_ideal_array():
+    """Code k spans [(k-512), (k-511)] LSB (511/512 at 0 V): its centre is at k-511.5 LSB."""
+    array = ideal_array()
+    params = lm.Params(VREF, VCM, cp_f=0.0)
+    lsb = 2 * VREF / 1024
+    for k, near in ((44, -467.3), (511, -0.2), (512, 0.3), (980, 468.9)):
+        code, centre, lower, upper = lm.code_centre(near * lsb, array, nominal(array), params)
+        assert code == k
+        assert lower == pytest.approx((k - 512) * lsb, abs=1e-12)
+        assert upper == pytest.approx((k - 511) * lsb, abs=1e-12)
+        assert centre == pytest.approx((k - 511.5) * lsb, abs=1e-12)
+        assert lm.transition_margin_lsb(centre, lower, upper) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_code_centres_follow_cp():
+    """With Cp = 1.5 % of C_side the codes are fs/512 wide, fs = 0.9 V/1.015."""
+    array = ideal_array()
+    c_side = lm.draw_side(array).c_side_f
+    params = lm.Params(VREF, VCM, cp_f=0.015 * c_side)
+    lsb = 0.9 / 1.015 / 512
+    code, centre, lower, upper = lm.code_centre(0.8, array, nominal(array), params)
+    assert code == 512 + math.floor(0.8 / lsb)
+    assert centre == pytest.approx((code - 511.5) * lsb, abs=1e-12)
+    assert upper - lower == pytest.approx(lsb, rel=1e-9)
+
+
+def test_transition_margin_is_the_nearer_side():
+    # 0.1 LSB above the lower transition, and 0.1 LSB below the upper one: both 0.1
+    assert lm.transition_margin_lsb(1.1, 1.0, 2.0) == pytest.approx(0.1)
+    assert lm.transition_margin_lsb(1.9, 1.0, 2.0) == pytest.approx(0.1)
+    assert lm.transition_margin_lsb(1.3, 1.0, 2.0) == pytest.approx(0.3)
+    assert lm.transition_margin_lsb(1.7, 1.0, 2.0) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("args", [(2.1, 1.0, 2.0), (0.9, 1.0, 2.0), (1.5, 2.0, 1.0), (float("nan"), 1.0, 2.0)])
+def test_transition_margin_outside_its_code_fails(args):
+    with pytest.raises(lm.ModelError):
+        lm.transition_margin_lsb(*args)
+
+
+def test_code_centre_fails_on_end_codes_and_garbled_inputs():
+    array = ideal_array()
+    params = lm.Params(VREF, VCM, cp_f=0.0)
+    with pytest.raises(lm.ModelError, match="end code"):
+        lm.code_centre(0.95, array, nominal(array), params)
+    with pytest.raises(lm.ModelError, match="finite"):
+        lm.code_centre(float("nan"), array, nominal(array), params)
+
+
+def _deck_times(deck, name):
+    for line in deck.splitlines():
+        if line.startswith(f"meas tran {name} "):
+            return float(line.split("at=")[1])
+    raise AssertionError(f"no meas {name}")
+
+
+def test_cp_deck_reads_the_tops_at_the_strobes_around_the_msb_step():
+    """The tops are read just before the b9 and the b8 strobes (the clock's
+    falls in cycles 6 and 7, strobe = NOT clk AND en), and hi[8] moves between
+    the two reads, on the rising edge of cycle 7, after en has risen."""
+    env = {"vdd": "1.2", "vref": "0.9", "vcm": "0.6", "corner": "tt", "header": "h.spice", "netlist": "n.spice"}
+    deck = modelbench.cp_deck(env)
+    period = modelbench.PERIOD
+    t0, t1 = _deck_times(deck, "dp0"), _deck_times(deck, "dp1")
+    assert (t0, t1) == (_deck_times(deck, "dn0"), _deck_times(deck, "dn1"))
+    assert t0 == pytest.approx(6.5 * period - 0.1e-9, abs=1e-12)
+    assert t1 == pytest.approx(7.5 * period - 0.1e-9, abs=1e-12)
+    pulse = next(line for line in deck.splitlines() if line.startswith("Vclk "))
+    words = pulse.split("PULSE(")[1].rstrip(")").split()
+    v_high, delay, width, per = float(words[1]), float(words[2]), float(words[5]), float(words[6])
+    assert (v_high, delay, per) == (1.2, 0.0, pytest.approx(period))
+    assert delay + 0.1e-9 + width == pytest.approx(period / 2, abs=1e-12)   # high in the first half
+
+    def first_rise(source):
+        line = next(item for item in deck.splitlines() if item.startswith(f"{source} "))
+        nums = [float(x) for x in line.split("PWL(")[1].rstrip(")").split()]
+        points = list(zip(nums[::2], nums[1::2]))
+        return next(t for (t, v), (_, w) in zip(points, points[1:]) if w > v) if points[0][1] == 0 else None
+
+    t_hi8, t_en = first_rise("Vhi8"), first_rise("Ven")
+    assert t0 < t_hi8 < t1 and t_hi8 == pytest.approx(7 * period, abs=0.2e-9)
+    assert t_en == pytest.approx(6 * period, abs=0.2e-9)
+    assert "Vinp vinp_s 0 DC 0.61" in deck and "Vinn vinn_s 0 DC 0.59" in deck

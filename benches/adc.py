@@ -22,7 +22,9 @@ The eight nominal inputs (dcfit.dc_inputs) are first moved to the centres of
 the model's codes (lagaz_model.code_centre), so each lies half a code from
 the model's transitions. Printed: model_code1..8, model_margin1..8_lsb (the
 input's distance to the model's nearer transition, in that code's width),
-model_margin_lsb (the smallest), model_cp_pct and model_boot_gain, and
+model_margin_lsb (the smallest), model_cp_pct, model_boot_gain (the
+switch), model_kick_gain (the input's share of the strobe's kick) and
+model_sampling_gain (their sum, the model's a1), and
 model_diff_lsb, the largest |code_i - model_code_i|.
 
 Sources: VDD through 0.5 ohm, VREF through 1 ohm and 1 nH, clock
@@ -259,6 +261,8 @@ def main():
         print(f"model_margin_lsb = {min(margins):.4f}")
         print(f"model_cp_pct = {blocks['cp_pct']:.4f}")
         print(f"model_boot_gain = {blocks['boot_gain']:.6f}")
+        print(f"model_kick_gain = {blocks['kick_gain']:.6f}")
+        print(f"model_sampling_gain = {blocks['sampling_gain']:.6f}")
         print(f"model_diff_lsb = {max(abs(a - b) for a, b in zip(codes, model_codes))}")
 
 

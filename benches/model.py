@@ -19,8 +19,9 @@ Printed:
   dnl_lsb        95th percentile over the draws of each draw's max |DNL|
   inl_lsb        95th percentile over the draws of each draw's max |INL|
   fs_v, amp_v    the corner's full scale (+-512 LSB) and the sine's amplitude
-  cp_pct, noise_comp_uv (a .noise estimate), step_mv, ktc_uv, boot_* and the
-  other block figures (modelbench.block_parameters).
+  cp_pct, noise_comp_uv (a .noise estimate), step_mv, ktc_uv, boot_*, kick_gain
+  and sampling_gain (boot_gain plus kick_gain, the model's a1), and the other
+  block figures (modelbench.block_parameters).
 """
 
 import sys

@@ -3,20 +3,24 @@ model and adc). Each is a short ngspice run of the leaves as signoff gives
 them ($SIGNOFF_NETLIST) under the corner's models ($SIGNOFF_HEADER), in
 $SIGNOFF_DIR; nothing is read from another bench or kept between runs.
 
-1. Top-plate parasitic (model_cp): both arrays as in lagaz_adc (P: dn = hi,
-   up = lo; N: dn = lo, up = hi), each top plate loaded by its lagaz_boot and
-   one input of lagaz_comp, the comparator strobing as in a conversion: one
-   frame of lagaz_sar at 16 MHz (az in cycle 0, smp in cycles 1-5, en from
-   cycle 6, each line through the kit buffer that lagaz_adc gives it, the
-   clock through a sg13g2_buf_4), inputs 10 mV either side of vcm, trim code
-   64, and hi[8] rising on the edge of cycle 7 (b9 = 1). The tops are read
-   0.1 ns before the b9 and the b8 strobes begin, when the comparator
-   samples them; the differential step between the two,
-   dV = -VREF (C_P,dn8 + C_N,up8) / (C_side + Cp), gives
+1. Top-plate parasitic and the strobe's kick (model_cp): both arrays as in
+   lagaz_adc (P: dn = hi, up = lo; N: dn = lo, up = hi), each top plate
+   loaded by its lagaz_boot and one input of lagaz_comp, the comparator
+   strobing as in a conversion: two frames of lagaz_sar at 16 MHz (az in
+   cycle 0, smp in cycles 1-5, en in cycles 6-7, each line through the kit
+   buffer that lagaz_adc gives it, the clock through a sg13g2_buf_4), trim
+   code 64, the input +0.44 V in frame 0 and -0.44 V in frame 1 (about the
+   MSB step, so that the residue at the b8 strobe is a few mV), and on the
+   edge of cycle 7 hi[8] (frame 0, b9 = 1) or lo[8] (frame 1, b9 = 0). The
+   tops are read 0.1 ns before the b9 and the b8 strobes begin; the
+   differential step between the two, dV = -+VREF C_moved / (C_side + Cp),
+   gives
        Cp / C_side = VREF (n_P + n_N) / (units |dV|) - 1
-   with the unit counts read from the lagaz_cdac netlist
-   (doc/notes/model_gain.md: with the comparator resting instead, Cp/C_side
-   read 2.7331 % against 2.7312 % at tt).
+   with the unit counts read from the lagaz_cdac netlist (the mean of the
+   two frames). They are read again CP_KICK_S into each strobe, where the
+   differential is s r + k u (r before the strobe, u the input): the
+   comparator decides on r + (k/s) u, so k/s adds to the sampling switch's
+   gain a1 (cp_solve; doc/notes/model_gain.md).
 2. Comparator (model_comp_noise, model_comp_tint): lagaz_comp's first stage in
    evaluation (compbench.noise_deck: operating point and .noise at code 64):
    gm_ratio r and tap spacing delta, so the trim step 2 delta r; the
@@ -62,7 +66,9 @@ BOOT_AMP_V = 0.44              # single-ended, about -0.09 dB of a side's full s
 T_SMP_FALL = 6 * PERIOD        # in each frame (the controller's cycle 6)
 T_HOLD_READ = 30e-9            # after it: the b9 strobe's edge is 31 ns after
 TINT_PLAN = ["A 0", "C 1", "W 2", "S 1 0 1000 2 1"]
-CP_VIN_V = 0.02                # differential input of the Cp run
+CP_VIN_V = 0.44                # differential input of the Cp run: about the MSB step, so that the
+                               # residue at the b8 strobe is a few mV and the kick reads plain
+CP_KICK_S = 1e-9               # into the strobe: about the first stage's integration time at tt
 CP_STROBE_B9 = 6.5 * PERIOD    # the clock's fall in cycle 6: the b9 strobe begins
 CP_STROBE_B8 = 7.5 * PERIOD    # and in cycle 7, 31 ns after hi[8] moved
 
@@ -76,25 +82,49 @@ def _cdac_pins(prefix):
     return " ".join([f"{prefix}dn{k}" for k in range(8, -1, -1)] + [f"{prefix}up{k}" for k in range(8, -1, -1)])
 
 
+def cp_reads():
+    """Read times of the Cp run: for frame f (0: +CP_VIN_V, 1: -CP_VIN_V) and
+    strobe b (9, 8): (name, time) before the strobe begins and CP_KICK_S into it."""
+    out = []
+    for f in range(2):
+        for b, t in ((9, CP_STROBE_B9), (8, CP_STROBE_B8)):
+            t0 = f * FRAME + t
+            out += [(f"r{f}_{b}", t0 - 0.1e-9), (f"v{f}_{b}", t0 + CP_KICK_S)]
+    return out
+
+
 def cp_deck(env):
     vdd, vref, vcm = float(env["vdd"]), float(env["vref"]), float(env["vcm"])
     # hi[k] drives P's dn[k] and N's up[k]; lo[k] P's up[k] and N's dn[k] (lagaz_adc).
     p_pins = " ".join([f"hi{k}" for k in range(8, -1, -1)] + [f"lo{k}" for k in range(8, -1, -1)])
     n_pins = " ".join([f"lo{k}" for k in range(8, -1, -1)] + [f"hi{k}" for k in range(8, -1, -1)])
-    idle = "\n".join([f"Vhi{k} hi{k} 0 DC 0" for k in range(8)] + [f"Vlo{k} lo{k} 0 DC 0" for k in range(9)])
+    idle = "\n".join([f"Vhi{k} hi{k} 0 DC 0" for k in range(8)] + [f"Vlo{k} lo{k} 0 DC 0" for k in range(8)])
 
-    def line(t_rise, t_fall=None):
-        """A controller output: high from the rising clock edge t_rise (to t_fall),
-        50 ps after the edge, 0.1 ns ramps."""
-        points = [(0.0, 0.0), (t_rise + 50e-12, 0.0), (t_rise + 150e-12, vdd)]
-        if t_fall is not None:
-            points += [(t_fall + 50e-12, vdd), (t_fall + 150e-12, 0.0)]
+    def line(spans):
+        """A controller output, high over each (rise, fall) of clock edges (fall None:
+        to the end), 50 ps after the edge, 0.1 ns ramps."""
+        points = [(0.0, 0.0)]
+        for t_rise, t_fall in spans:
+            points += [(t_rise + 50e-12, 0.0), (t_rise + 150e-12, vdd)]
+            if t_fall is not None:
+                points += [(t_fall + 50e-12, vdd), (t_fall + 150e-12, 0.0)]
         return cb.pwl(points)
 
-    az = cb.pwl([(0.0, vdd), (PERIOD + 50e-12, vdd), (PERIOD + 150e-12, 0.0)])
-    t_b9, t_b8 = CP_STROBE_B9, CP_STROBE_B8
-    return f"""* model_cp: top-plate parasitic of the arrays loaded as in lagaz_adc, the comparator
-* strobing as in a conversion, at {env['corner']}
+    az = cb.pwl([(0.0, vdd), (PERIOD + 50e-12, vdd), (PERIOD + 150e-12, 0.0),
+                 (FRAME + 50e-12, 0.0), (FRAME + 150e-12, vdd),
+                 (FRAME + PERIOD + 50e-12, vdd), (FRAME + PERIOD + 150e-12, 0.0)])
+    # the input changes in cycle 10 of frame 0, long after its hold (as in bench adc)
+    t_in = 10 * PERIOD
+    half = CP_VIN_V / 2
+    vinp = cb.pwl([(0.0, vcm + half), (t_in, vcm + half), (t_in + 2e-9, vcm - half)])
+    vinn = cb.pwl([(0.0, vcm - half), (t_in, vcm - half), (t_in + 2e-9, vcm + half)])
+    reads = cp_reads()
+    meas = "\n".join(f"meas tran {name}p find v(topp) at={t:.6e}\nmeas tran {name}n find v(topn) at={t:.6e}"
+                     for name, t in reads)
+    diffs = "\n".join(f"let {name} = {name}p - {name}n" for name, _ in reads)
+    stop = FRAME + CP_STROBE_B8 + CP_KICK_S + 1e-9
+    return f"""* model_cp: top-plate parasitic of the arrays loaded as in lagaz_adc, and the input's
+* share of the comparator's kick, the comparator strobing as in a conversion, at {env['corner']}
 .include "{env['header']}"
 .include "{env['netlist']}"
 Vsup vdd 0 DC {vdd}
@@ -104,25 +134,28 @@ Rref vref_s vref_l 1
 Lref vref_l vref 1n
 XRdref vref vref_dc 0 rsil w=8e-6 l=4e-6 m=1 b=0
 XCdref vref_dc 0 cap_cmim w=115e-6 l=115e-6 m=1
-* inputs 10 mV either side of vcm through 100 ohm (a clear b9 = 1, as the hi[8] step assumes)
-Vinp vinp_s 0 DC {vcm + CP_VIN_V / 2}
+* inputs {CP_VIN_V} V differential about vcm through 100 ohm: + in frame 0 (b9 = 1), - in frame 1 (b9 = 0)
+Vinp vinp_s 0 {vinp}
 Rinp vinp_s vinp 100
-Vinn vinn_s 0 DC {vcm - CP_VIN_V / 2}
+Vinn vinn_s 0 {vinn}
 Rinn vinn_s vinn 100
-* One conversion frame of lagaz_sar at 16 MHz, each line through the kit buffer that lagaz_adc
-* gives it: clk rises at 0, P, 2P ...; az in cycle 0, smp in cycles 1-5, en from cycle 6 (the
-* strobe, NOT clk AND en, is the low half of cycles 6 and 7: b9, then b8); hi[8] rises at the
-* edge of cycle 7 (b9 = 1); the other lines held low; trim code 64
+* Two conversion frames of lagaz_sar at 16 MHz, each line through the kit buffer that lagaz_adc
+* gives it: clk rises at 0, P, 2P ...; az in cycle 0, smp in cycles 1-5, en in cycles 6-7 (the
+* strobe, NOT clk AND en, is the low half of cycles 6 and 7: b9, then b8); on the edge of
+* cycle 7 hi[8] rises in frame 0 (b9 = 1) and lo[8] in frame 1 (b9 = 0), each cleared in
+* cycle 0; the other lines held low; trim code 64
 Vclk clk_c 0 PULSE(0 {vdd} 0 0.1n 0.1n {PERIOD / 2 - 0.1e-9:.6e} {PERIOD:.6e})
 Xbclk clk clk_c vdd 0 sg13g2_buf_4
 Vaz az_c 0 {az}
 Xbaz az az_c vdd 0 sg13g2_buf_1
-Vsmp smp_c 0 {line(PERIOD, 6 * PERIOD)}
+Vsmp smp_c 0 {line([(PERIOD, 6 * PERIOD), (FRAME + PERIOD, FRAME + 6 * PERIOD)])}
 Xbsmp smp smp_c vdd 0 sg13g2_buf_2
-Ven en_c 0 {line(6 * PERIOD)}
+Ven en_c 0 {line([(6 * PERIOD, 8 * PERIOD), (FRAME + 6 * PERIOD, FRAME + 8 * PERIOD)])}
 Xben en en_c vdd 0 sg13g2_buf_1
-Vhi8 hi8_c 0 {line(7 * PERIOD)}
+Vhi8 hi8_c 0 {line([(7 * PERIOD, FRAME)])}
 Xbhi8 hi8 hi8_c vdd 0 sg13g2_buf_2
+Vlo8 lo8_c 0 {line([(FRAME + 7 * PERIOD, None)])}
+Xblo8 lo8 lo8_c vdd 0 sg13g2_buf_2
 Vt6 t6 0 DC {vdd}
 {chr(10).join(f'Vt{k} t{k} 0 DC 0' for k in range(6))}
 {idle}
@@ -134,34 +167,59 @@ Xdacn topn {n_pins} vref vdd 0 lagaz_cdac
 Xcomp topp topn clk en az t6 t5 t4 t3 t2 t1 t0 outp outn vref vdd 0 lagaz_comp
 .control
 save v(topp) v(topn) v(vref)
-tran 0.5n {t_b8 + 1e-9:.6e} 0 2n
-* the tops 0.1 ns before the b9 and the b8 strobes begin (the clock's falling edges)
-meas tran dp0 find v(topp) at={t_b9 - 0.1e-9:.6e}
-meas tran dn0 find v(topn) at={t_b9 - 0.1e-9:.6e}
-meas tran dp1 find v(topp) at={t_b8 - 0.1e-9:.6e}
-meas tran dn1 find v(topn) at={t_b8 - 0.1e-9:.6e}
-meas tran vref1 find v(vref) at={t_b8 - 0.1e-9:.6e}
-let step_diff = (dp1 - dn1) - (dp0 - dn0)
-print step_diff vref1
+tran 0.5n {stop:.6e} 0 2n
+* the tops 0.1 ns before the b9 and the b8 strobes begin (the clock's falls), and
+* {CP_KICK_S * 1e9:g} ns into each strobe, in both frames
+{meas}
+meas tran vref1 find v(vref) at={CP_STROBE_B8 - 0.1e-9:.6e}
+{diffs}
+print {' '.join(name for name, _ in reads)} vref1
 echo "BENCH_DONE"
 .endc
 .end
 """
 
 
+def cp_solve(reads, vref, moved_hi8, moved_lo8, units, vin):
+    """From the differential top voltages of the Cp run, {name: V}: Cp/C_side
+    (the mean of the hi[8] step of frame 0 and the lo[8] step of frame 1,
+    each dV = -+VREF moved / (units (1 + Cp/C_side))), and the input's share
+    of the comparator's kick: within a strobe the differential is
+    s r + k u (r before the strobe, u the input), so from the two strobes of
+    a frame  s = (v9 - v8) / (r9 - r8)  and  k u = v9 - s r9; k from the two
+    frames' k u (+vin, -vin), so a kick that does not follow the input (the
+    comparator's own) drops out. Returns (ratio, step_hi8, step_lo8, s, k)."""
+    step_hi8 = reads["r0_8"] - reads["r0_9"]
+    step_lo8 = reads["r1_8"] - reads["r1_9"]
+    if not (step_hi8 < 0 < step_lo8):
+        raise cb.BenchError(f"model_cp: steps {step_hi8:+.4g} V (hi[8]) and {step_lo8:+.4g} V (lo[8]): "
+                            "hi[8] must move P down against N, lo[8] up")
+    ratios = [vref * moved_hi8 / (units * -step_hi8) - 1, vref * moved_lo8 / (units * step_lo8) - 1]
+    ratio = sum(ratios) / 2
+    kick, scale = [], []
+    for f in (0, 1):
+        s = (reads[f"v{f}_9"] - reads[f"v{f}_8"]) / (reads[f"r{f}_9"] - reads[f"r{f}_8"])
+        scale.append(s)
+        kick.append(reads[f"v{f}_9"] - s * reads[f"r{f}_9"])
+    k = (kick[0] - kick[1]) / (2 * vin)
+    s = sum(scale) / 2
+    if not (0 <= ratio < 0.2 and abs(ratios[0] - ratios[1]) < 0.1 * ratio + 1e-4 and 0.8 < s < 1.05 and abs(k) < 0.01):
+        raise cb.BenchError(f"model_cp: Cp/C_side {ratios}, scale {scale}, kick share {k:.4g}")
+    return ratio, step_hi8, step_lo8, s, k
+
+
 def cp_figures(env, run_dir, array):
-    """Cp of one side in farads, the differential step (V) and Cp/C_side."""
+    """Cp of one side in farads, the hi[8] differential step (V), Cp/C_side,
+    and the input's share of the kick over the strobe's scale, k/s (the
+    decision takes r + (k/s) u, so the model's sampling gain is a1 + k/s)."""
     text = cb.run_ngspice(cp_deck(env), run_dir, "model_cp")
-    step = cb.figure(text, "step_diff")
+    reads = {name: cb.figure(text, name) for name, _ in cp_reads()}
     vref = cb.figure(text, "vref1")
-    moved = sum(len(g.areas_um2) for g in array.by_pin("dn", 8)) + sum(len(g.areas_um2) for g in array.by_pin("up", 8))
-    if not step < 0:
-        raise cb.BenchError(f"model_cp: hi[8] moved the tops by {step:+.4g} V: P must fall against N")
-    ratio = vref * moved / (array.units * abs(step)) - 1
-    if not 0 <= ratio < 0.2:
-        raise cb.BenchError(f"model_cp: Cp/C_side = {ratio:.4g} from a step of {step:.4g} V")
+    moved_hi8 = sum(len(g.areas_um2) for g in array.by_pin("dn", 8)) + sum(len(g.areas_um2) for g in array.by_pin("up", 8))
+    moved_lo8 = moved_hi8     # lo[8] moves P's up[8] and N's dn[8]: the same two groups' sizes
+    ratio, step, _, s, k = cp_solve(reads, vref, moved_hi8, moved_lo8, array.units, CP_VIN_V)
     c_side = lm.draw_side(array).c_side_f
-    return ratio * c_side, step, ratio
+    return ratio * c_side, step, ratio, k / s
 
 
 def comparator_figures(env, run_dir):
@@ -299,15 +357,20 @@ def block_parameters(env, run_dir, vos_v=0.0, comparator=True):
     step, integration time): the model is then noiseless, for a caller that
     reads DC codes alone (bench adc)."""
     array = lm.read_array(netlist_text(env))
-    cp_f, step_diff, cp_ratio = cp_figures(env, run_dir, array)
+    cp_f, step_diff, cp_ratio, kick_gain = cp_figures(env, run_dir, array)
     if comparator:
         noise, trim_step, tint, gm_ratio, delta = comparator_figures(env, run_dir)
     coef, rms, hd3_db = boot_figures(env, run_dir)
+    # the decision sees the held value plus the input's share of the strobe's kick
+    # (doc/notes/model_gain.md): it adds to the switch's gain
+    switch_gain = coef[1]
+    coef = (coef[0], coef[1] + kick_gain) + tuple(coef[2:])
     if not comparator:
         params = lm.Params(vref_v=float(env["vref"]), vcm_v=float(env["vcm"]), cp_f=cp_f,
                            temp_c=float(env["temp"]), noise_cmp_v=0.0, vos_v=vos_v, boot=coef)
         return array, params, {"cp_pct": 100 * cp_ratio, "cp_ff": cp_f * 1e15, "msb_step_mv": step_diff * 1e3,
-                               "boot_gain": coef[1], "boot_fit_rms_uv": rms * 1e6}
+                               "boot_gain": switch_gain, "kick_gain": kick_gain, "sampling_gain": coef[1],
+                               "boot_fit_rms_uv": rms * 1e6}
     params = lm.Params(vref_v=float(env["vref"]), vcm_v=float(env["vcm"]), cp_f=cp_f,
                        temp_c=float(env["temp"]), noise_cmp_v=noise, vos_v=vos_v, boot=coef)
     c_tot = lm.draw_side(array).c_side_f + cp_f
@@ -322,7 +385,9 @@ def block_parameters(env, run_dir, vos_v=0.0, comparator=True):
         "delta_mv": delta * 1e3,
         "step_mv": trim_step * 1e3,
         "ktc_uv": lm.ktc_rms_v(c_tot, params.temp_c) * 1e6,
-        "boot_gain": coef[1],
+        "boot_gain": switch_gain,
+        "kick_gain": kick_gain,
+        "sampling_gain": coef[1],
         "boot_a2_per_v": coef[2],
         "boot_a3_per_v2": coef[3],
         "boot_offset_mv": coef[0] * 1e3,

@@ -244,10 +244,12 @@ def test_cp_deck_reads_the_tops_at_the_strobes_around_the_msb_step():
     env = {"vdd": "1.2", "vref": "0.9", "vcm": "0.6", "corner": "tt", "header": "h.spice", "netlist": "n.spice"}
     deck = modelbench.cp_deck(env)
     period = modelbench.PERIOD
-    t0, t1 = _deck_times(deck, "dp0"), _deck_times(deck, "dp1")
-    assert (t0, t1) == (_deck_times(deck, "dn0"), _deck_times(deck, "dn1"))
+    t0, t1 = _deck_times(deck, "r0_9p"), _deck_times(deck, "r0_8p")
+    assert (t0, t1) == (_deck_times(deck, "r0_9n"), _deck_times(deck, "r0_8n"))
     assert t0 == pytest.approx(6.5 * period - 0.1e-9, abs=1e-12)
     assert t1 == pytest.approx(7.5 * period - 0.1e-9, abs=1e-12)
+    assert _deck_times(deck, "v0_9p") == pytest.approx(6.5 * period + modelbench.CP_KICK_S, abs=1e-12)
+    assert _deck_times(deck, "r1_8n") == pytest.approx(modelbench.FRAME + 7.5 * period - 0.1e-9, abs=1e-12)
     pulse = next(line for line in deck.splitlines() if line.startswith("Vclk "))
     words = pulse.split("PULSE(")[1].rstrip(")").split()
     v_high, delay, width, per = float(words[1]), float(words[2]), float(words[5]), float(words[6])
@@ -263,4 +265,40 @@ def test_cp_deck_reads_the_tops_at_the_strobes_around_the_msb_step():
     t_hi8, t_en = first_rise("Vhi8"), first_rise("Ven")
     assert t0 < t_hi8 < t1 and t_hi8 == pytest.approx(7 * period, abs=0.2e-9)
     assert t_en == pytest.approx(6 * period, abs=0.2e-9)
-    assert "Vinp vinp_s 0 DC 0.61" in deck and "Vinn vinn_s 0 DC 0.59" in deck
+    t_lo8 = first_rise("Vlo8")
+    assert t_lo8 == pytest.approx(modelbench.FRAME + 7 * period, abs=0.2e-9)
+    # +vin in frame 0 (b9 = 1 with hi[8]), -vin in frame 1 (b9 = 0 with lo[8])
+    assert "Vinp vinp_s 0 PWL(0.000000e+00 0.82 " in deck and "Vinn vinn_s 0 PWL(0.000000e+00 0.38 " in deck
+
+
+def _cp_reads(ratio, s, k, c, vin=0.8, vref=0.9, moved=512, units=1024, held_gain=0.999):
+    step = vref * moved / (units * (1 + ratio))
+    h = held_gain * vin
+    r = {"r0_9": h, "r0_8": h - step, "r1_9": -h, "r1_8": -h + step}
+    for f, sign in ((0, 1), (1, -1)):
+        for b in (9, 8):
+            r[f"v{f}_{b}"] = s * r[f"r{f}_{b}"] + sign * k * vin + c
+    return r
+
+
+def test_cp_solve_recovers_cp_scale_and_kick():
+    reads = _cp_reads(0.0273, 0.991, 1.1e-3, 2e-4)
+    ratio, hi8, lo8, s, k = modelbench.cp_solve(reads, 0.9, 512, 512, 1024, 0.8)
+    assert ratio == pytest.approx(0.0273, rel=1e-9)
+    assert (hi8, lo8) == (pytest.approx(-0.9 * 0.5 / 1.0273), pytest.approx(0.9 * 0.5 / 1.0273))
+    assert s == pytest.approx(0.991, rel=1e-9)
+    assert k == pytest.approx(1.1e-3, rel=1e-6)      # the comparator's own kick (c) drops out
+    # a kick against the input reads negative
+    assert modelbench.cp_solve(_cp_reads(0.0273, 0.991, -1.1e-3, 0.0), 0.9, 512, 512, 1024, 0.8)[4] == pytest.approx(-1.1e-3, rel=1e-6)
+
+
+def test_cp_solve_fails_on_swapped_steps_and_garbled_reads():
+    reads = _cp_reads(0.0273, 0.991, 1.1e-3, 0.0)
+    # hi[8] and lo[8] swapped: each frame's step moves the other way
+    swapped = dict(reads, r0_8=2 * reads["r0_9"] - reads["r0_8"], r1_8=2 * reads["r1_9"] - reads["r1_8"])
+    with pytest.raises(modelbench.cb.BenchError, match="must move"):
+        modelbench.cp_solve(swapped, 0.9, 512, 512, 1024, 0.8)
+    with pytest.raises(modelbench.cb.BenchError, match="Cp/C_side"):
+        modelbench.cp_solve(dict(reads, r1_8=reads["r1_8"] * 0.5), 0.9, 512, 512, 1024, 0.8)
+    with pytest.raises(KeyError):
+        modelbench.cp_solve({k: v for k, v in reads.items() if k != "v1_9"}, 0.9, 512, 512, 1024, 0.8)

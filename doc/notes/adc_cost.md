@@ -73,3 +73,20 @@ that the deck already has. The bench's own cut is in what it runs beside
 the deck: the comparator's integration-time and .noise runs (43 s) left
 the bench; the Cp run grew from 20 s to about 80 s (two strobing frames,
 which the model's agreement needs: doc/notes/model_gain.md).
+
+## The bench after these changes (commit be17176)
+
+`signoff sim signoff/lagaz.toml BENCH --corner C -j 1` under
+`/usr/bin/time -v`, with up to seven other one-thread runs on the machine:
+
+| bench, corner | CPU of the command | deck: accepted / rejected points, iterations, load / factor s | figures |
+|---|---|---|---|
+| adc, tt | 1,209 s (1,374 s for the bench before, heavier load) | 32,542 / 10,479, 137,881, 837 / 172 | codes 44 177 311 444 579 712 846 979 = the model's; margin 0.5; fit 0.0247 LSB, gain 2.825 %, power 20.392 uW, trim 63 |
+| adc, ss_cold | 2,425 s | 32,667 / 11,106, 142,648, 954 / 1,160 | codes 44 178 311 444 579 712 845 979 = the model's; margin 0.5; fit 0.0219 LSB, gain 2.652 %, power 17.979 uW, trim 63 |
+| adc_vos_pos, tt | 727 s (874 s before, heavier load) | 21,877 / 6,809, 91,472, 550 / 116 | the same as before: trim 82, codes 311 444 579 712, zero 0 mV |
+
+The whole-ADC deck's time points are unchanged (32,542 against 32,561):
+the command's CPU differs from the run before by the machine's load, and
+by its block runs (model_cp about 85 s and the switch's fit 30 s, against
+97 s for the four block runs before). At ss_cold the factoring is 48 % of
+the deck's time.

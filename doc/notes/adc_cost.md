@@ -63,10 +63,10 @@ Read:
   every bit below the last is decided on whatever residue the input leaves.
 - The 20 ns step saves about 3 % on the idle part; not run whole.
 - At ss_cold the reference spends 1,609 s of its 3,787 in factoring
-  (42 %, against 16 % at tt) for the same number of iterations: KLU on
-  this deck at ss_cold alone, without a larger truncation tolerance, is the
-  next setting to measure; at tt KLU with xtrtol 7 and a 10 ns step had
-  been slower (doc/notes/adc_vdd_inductor.md and the CPU notes before).
+  (42 %, against 16 % at tt) for the same number of iterations. KLU
+  (`.options klu`, reltol 1e-3, trtol 1, 5 ns) at ss_cold was stopped
+  unfinished after 2,408 CPU-s, past the 2,310 s that the deck with the
+  default solver took in the bench's own ss_cold run below: no gain.
 
 No setting tried keeps the codes and cuts the CPU beyond the reltol 1e-3
 that the deck already has. The bench's own cut is in what it runs beside

@@ -65,7 +65,7 @@ Read:
 - At ss_cold the reference spends 1,609 s of its 3,787 in factoring
   (42 %, against 16 % at tt) for the same number of iterations. KLU
   (`.options klu`, reltol 1e-3, trtol 1, 5 ns) at ss_cold was stopped
-  unfinished after 2,408 CPU-s, past the 2,310 s that the deck with the
+  unfinished after 2,408 CPU-s, past the about 2,310 s that the deck with the
   default solver took in the bench's own ss_cold run below: no gain.
 
 No setting tried keeps the codes and cuts the CPU beyond the reltol 1e-3

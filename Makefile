@@ -97,7 +97,7 @@ flow-plot: flow
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
 
 # The datasheet's plots (doc/offset_histogram.png, sndr_amplitude.png, sndr_frequency.png,
-# dnl_inl.png), generated from the results of a whole `signoff run signoff/lagaz.toml`
+# dnl_inl.png), generated from the results of a whole `signoff run signoff/lagaz.toml` and of `make offsets`
 # in build/signoff/lagaz; RUN names that run in each plot (make plots RUN=D). Needs matplotlib.
 plots:
 	@test -n "$(RUN)" || { echo "make plots RUN=<the run's name>"; exit 1; }

@@ -6,7 +6,11 @@ had no part in it, working concrete cases through it by hand (first round,
 findings D1 to D11), and read again later (second round, cases R1 to R3).
 The first cut was then reviewed on its netlists, benches and runs (F1 to
 F8), and the change of the trim DAC to sign and magnitude with a tail for
-each pair in two more rounds (T1 to T5, U1 to U5). The architecture was
+each pair in two more rounds (T1 to T5, U1 to U5). The landed project
+(drawn core, model, logic, CI) was read again (G1 to G11), and the plan
+changed after it (V1 to V5); the rows below cover the findings on CI's
+cost, the DC agreement and the common-mode crossing (G6, G7, G11, V1);
+the others are not covered yet. The architecture was
 fixed for each finding; no limit was eased. This table keeps the result:
 the failing case, its severity, the fix, and the test or run that covers it
 now. "Not covered yet" says why.
@@ -15,7 +19,8 @@ Runs named here are signoff runs of ``signoff/lagaz.toml``: ``signoff sim``
 of one bench at one corner while designing, and the whole ``signoff run``
 that CI makes. Run D is the clean-clone CI run of commit 4a4d7bf (the
 comparator's schematic in every bench), run F that of commit 3344a6c (its
-extraction), as the README names them.
+extraction), run G that of commit 702e342 (the benches cut to what their
+figures need), as the README and doc/runs.md name them.
 
 .. list-table::
    :header-rows: 1
@@ -382,3 +387,56 @@ extraction), as the README names them.
      - Bench ``adc`` calibrates with its first input present (rows dc_fit,
        dc_fit_typ); ``trim_search`` calibrates with the inputs floating on
        their top plates.
+   * - G6
+     - CI took 615 CPU-minutes and 101 minutes on 8 cores (run F): on a
+       two-core machine over five hours.
+     - breaks landing
+     - Benches that simulate only what their figures need, the trim fault
+       on a short bench, simulator settings kept only with the reference's
+       decisions (doc/notes/ci_cost.md).
+     - The README's CPU ledger and run G (an 8-core clean-clone
+       ``.ci/run``; README and doc/runs.md give its time and CPU). Not
+       met: the ledger after the cuts sums to about 357 CPU-minutes, over
+       the 190 that bind on two cores, so the two-core rehearsal was not
+       run; the floor and what in the cell sets it are in
+       doc/notes/ci_cost.md. Open in signoff/pending (``ci_cpu_budget``).
+   * - G7
+     - Model and transistors differed by one code on some inputs (the
+       transistors' gain 0.08 to 0.2 % above the model's), with inputs
+       anywhere in their codes: model_agreement met with no margin.
+     - degrades model_agreement
+     - Traced by runs (doc/notes/model_gain.md): the strobe's kick on the
+       floating top plates carries about 1.1e-3 of the input at tt, which
+       the model's sampling gain missed; the model's Cp run strobes the
+       comparator as in a conversion and reads that share
+       (``kick_gain``); the ``adc`` bench puts its eight inputs at the
+       centres of the model's codes and runs only the block runs that
+       the DC agreement reads.
+     - Bench ``adc`` prints each input's transistor code, model code and
+       model distance to its nearest transition, and the smallest
+       (``model_margin_lsb``). ``signoff sim`` at tt and ss_cold (commit
+       be17176): the eight codes equal the model's at both (row
+       model_agreement 0 LSB, margin 0.5 LSB); every corner in run G.
+   * - G11
+     - At the crossing ss_cold with the input common mode at 0.57 and
+       0.63 V, trim_range stopped on mismatch sample 7: its centre's
+       coarse search spanned +-7.7 mV.
+     - degrades the crossing's evidence
+     - The centre search spans +-32 mV (trim_range's plan).
+     - The crossing re-run on samples 7 and 8 at both common modes
+       (doc/crossings.md, section "Re-run: trim_range_wide"): all four
+       runs met every row (range 34.1 to 45.7 mV, steps at most
+       0.80 mV).
+   * - V1
+     - The per-bench CPU targets left most of CI without a target and sat
+       below the cost of a strobe; by strobe count alone the floor was
+       about 270 CPU-minutes.
+     - breaks landing on a two-core machine
+     - One ledger of every bench, build and fault (the README's CPU
+       section, doc/notes/ci_cost.md); the raw offsets as a recorded make
+       target (``make offsets``, doc/offsets.md); the residual search
+       bracketed by the calibration; KLU, measured against the reference
+       on samples 1 and 2 at tt and ss_cold.
+     - The ledger and run G. Not met: the two-core rehearsal under
+       ``taskset -c 0,1`` was not run, since the ledger's sum is over 190
+       CPU-minutes (signoff/pending, ``ci_cpu_budget``).

@@ -83,54 +83,67 @@ extraction of the drawn core with its couplings under 0.1 fF grounded at
 both ends (`make pex`; doc/notes/pex_coupling_fill.md), so every
 comparator row, and the whole ADC around the extracted comparator
 ("schematic, comparator extracted"), is simulated on it. Margin is the
-distance of the worst figure from its limit. Runs:
-- F: `.ci/run` on a clean clone of commit 3344a6c with an empty HOME, on
-  this machine's 8 cores: passed (exit 0) in 101.2 minutes and
-  615 CPU-minutes. Its `signoff run signoff/lagaz.toml -j 8` ended
-  SIGNOFF PASS (spec 22 of 22 with the comparator extracted, the three
-  planted faults caught), and `signoff run signoff/lagaz_comp.toml -j 2`
+distance of the worst figure from its limit. Runs (doc/runs.md):
+- G: `.ci/run` on a clean clone of commit 702e342 with an empty HOME, on
+  this machine's 8 cores: passed (exit 0) in 55.2 minutes and
+  361 CPU-minutes. Its `signoff run signoff/lagaz.toml -j 8` ended
+  SIGNOFF PASS (spec 23 of 23 with the comparator extracted, the three
+  planted faults caught), and `signoff run signoff/lagaz_comp.toml -j 1`
   SIGNOFF PASS (DRC clean, LVS matched, the decision time, the layout
   fault caught). Its `signoff/pending` lists what stays open.
-- D: the same at commit 4a4d7bf, with the comparator's schematic in
-  `signoff/lagaz.toml` (100.7 minutes, 608 CPU-minutes, both SIGNOFF
-  PASS); named where a figure is compared with the schematic's.
-- X: `make crossings`, outside CI (doc/crossings.md, commit be9edde).
+- F: the same at commit 3344a6c, before the benches were cut to what their
+  figures need (101.2 minutes, 615 CPU-minutes, both SIGNOFF PASS); named
+  where a figure is compared with it.
+- X: `make crossings`, outside CI (doc/crossings.md, commit be9edde), and
+  its re-run of trim_range at the common-mode crossings (commit 40f94dc).
 
 | row | figure | limit | corners | worst (where) | margin | source | verdict | run |
 |---|---|---|---|---|---|---|---|---|
-| dc_fit_typ | adc.fit_err_lsb | <= 2 LSB | tt | 0.441 | 1.559 LSB | schematic, comparator extracted | met | F |
-| dc_fit | adc.fit_err_lsb | <= 2 LSB | all four | 0.478 (ss_cold); 0.441 tt, 0.394 ss_hot, 0.422 ff_hot | 1.522 LSB | schematic, comparator extracted | met | F |
-| gain_error (stretch) | adc.gain_err_pct | reported | all four | 2.615 to 2.954 % (full scale 0.875 to 0.878 V) | | schematic, comparator extracted | printed | F |
-| power | adc.power_uw | <= 250 uW | tt | 20.41 (VDD 13.95, VREF 6.46; the controller apart, below) | 229.6 uW | schematic, comparator extracted | met | F |
-| residual_offset | trim_search.residual_mv | <= 1.5 mV, 10 samples a corner | all four | 0.704 (ff_hot samples 3 and 6); corner worsts 0.368 tt, 0.592 ss_cold, 0.592 ss_hot, 0.704 ff_hot | 0.796 mV | extracted | met | F |
-| trim_range | trim_range.range_mv | >= 25 mV | all four | 36.74 (ss_hot); 39.74 tt, 38.34 ss_cold, 40.38 ff_hot | 11.7 mV | extracted | met | F |
-| trim_step | trim_range.step_max_mv | <= 1 mV | all four | 0.768 (tt, ff_hot); 0.672 ss_cold, 0.704 ss_hot; end steps at most 0.672 | 0.232 mV | extracted | met | F |
-| decision_time | comp_tdec.tdec_ns | <= 20 ns | ss_cold, ss_hot | 2.883 (ss_cold), 2.824 (ss_hot), in both configurations | 17.1 ns | extracted | met | F |
-| sndr | model.sndr_db | >= 57 dB | all four | 60.03 (ff_hot); 60.28 tt, 60.44 ss_cold, 60.06 ss_hot; lowest of 100 draws, 497.8 kHz at -0.09 dB of each corner's own full scale | 3.03 dB | model (blocks: schematic, comparator extracted) | met | F |
-| model_agreement | adc.model_diff_lsb | <= 1 LSB | all four | 1 (every corner; at tt codes 713 and 980 against the model's 712 and 979, the other six equal) | 0 LSB | model vs schematic, comparator extracted | met | F |
-| dnl (stretch) | model.dnl_lsb | <= 0.5 LSB | all four | 0.342 (ss_hot); 0.314 tt, 0.313 ss_cold, 0.326 ff_hot; 95th percentile of 100 draws | 0.158 LSB | model (blocks: schematic, comparator extracted) | met | F |
-| residual_hot (stretch) | trim_drift.residual_hot_mv | <= 3 mV | tt, 10 samples | 1.392 (sample 1); least 0.192 | 1.608 mV | extracted | met | F |
-| logic_bench | logic.failures | 0 | none (RTL) | 0 of 36,397 checks | 0 | RTL | met | F |
-| logic_reset | logic.reset_unknown | 0 | none (RTL) | 0 | 0 | RTL | met | F |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | slow and fast, 5 % derate | 1.086 (slow); 2.051 fast | 1.086 ns | layout | met | F |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | slow and fast, 5 % derate | 0.091 (fast); 0.570 slow | 0.091 ns | layout | met | F |
-| flow_drc | flow.route_violations | 0 | one layout | 0 (core 17,026 um^2, die 28,137 um^2, cells 8,158 um^2) | 0 | layout | met | F |
-| r1_zero_pos (project) | adc_vos_pos.zero_abs_mv | <= 2.38 mV | tt | 0.00 (+12 mV raw, trim code 82; codes 311, 444, 579, 712) | 2.38 mV | schematic, comparator extracted | met | F |
-| r1_zero_neg (project) | adc_vos_neg.zero_abs_mv | <= 2.38 mV | tt | 0.855 (-12 mV raw, trim code 44; codes 311, 445, 579, 713) | 1.52 mV | schematic, comparator extracted | met | F |
-| trim_settle (project) | trim_range.settle_max_ns | <= 437 ns | all four | 350 (ss_cold, 64 to 32); 63 tt, 86 ss_hot, 29 ff_hot | 87 ns | extracted | met | F |
-| powerup_settle (project) | trim_range.powerup_trim_settle_ns | <= 3000 ns | all four | 1472 (ss_cold); 837 ss_hot, 207 tt, 187 ff_hot | 1528 ns | extracted | met | F |
-| cdac_dn8_sign, cdac_up8_sign (project) | cdac_step.dn8_step_mv, up8_step_mv | <= -150, >= 150 mV | all four | -222.02, +222.02 (ff_hot) | 72 mV | schematic | met | F |
-| cdac_settle (project) | cdac_step.settle_lsb | <= 0.25 LSB | all four | 0.0056 (ss_cold) | 0.244 LSB | schematic | met | F |
-| boot_oxide (project) | boot_stress.vmax_v | <= 1.65 V | all four | 1.487 (ss_cold) | 0.163 V | schematic | met | F |
+| dc_fit_typ | adc.fit_err_lsb | <= 2 LSB | tt | 0.025 | 1.975 LSB | schematic, comparator extracted | met | G |
+| dc_fit | adc.fit_err_lsb | <= 2 LSB | all four | 0.025 (tt); 0.022 ss_cold, 0.021 ss_hot, 0.012 ff_hot | 1.975 LSB | schematic, comparator extracted | met | G |
+| gain_error (stretch) | adc.gain_err_pct | reported | all four | 2.651 to 2.923 % (full scale 0.875 to 0.878 V) | | schematic, comparator extracted | printed | G |
+| power | adc.power_uw | <= 250 uW | tt | 20.39 (VDD 13.93, VREF 6.46; the controller apart, below) | 229.6 uW | schematic, comparator extracted | met | G |
+| residual_offset | trim_search.residual_mv | <= 1.5 mV, 10 samples a corner | all four | 0.684 (ff_hot sample 6); corner worsts 0.364 tt, 0.680 ss_cold, 0.588 ss_hot, 0.684 ff_hot | 0.816 mV | extracted | met | G |
+| trim_range | trim_range.range_mv | >= 25 mV | all four | 36.78 (ss_hot); 39.73 tt, 38.32 ss_cold, 40.30 ff_hot | 11.8 mV | extracted | met | G |
+| trim_step | trim_range.step_max_mv | <= 1 mV | all four | 0.764 (ff_hot); 0.700 tt and ss_hot, 0.668 ss_cold | 0.236 mV | extracted | met | G |
+| decision_time | comp_tdec.tdec_ns | <= 20 ns | ss_cold, ss_hot | 2.883 (ss_cold), 2.824 (ss_hot); 2.882 and 2.822 in signoff/lagaz_comp.toml | 17.1 ns | extracted | met | G |
+| sndr | model.sndr_db | >= 57 dB | all four | 60.05 (ff_hot); 60.26 tt, 60.47 ss_cold, 60.09 ss_hot; lowest of 100 draws, 497.8 kHz at -0.09 dB of each corner's own full scale | 3.05 dB | model (blocks: schematic, comparator extracted) | met | G |
+| model_agreement | adc.model_diff_lsb | <= 1 LSB | all four | 0 (every corner; the eight inputs at the centres of the model's codes, model_margin_lsb 0.5) | 1 LSB | model vs schematic, comparator extracted | met | G |
+| dnl (stretch) | model.dnl_lsb | <= 0.5 LSB | all four | 0.343 (ss_hot); 0.328 tt, 0.314 ss_cold, 0.327 ff_hot; 95th percentile of 100 draws | 0.157 LSB | model (blocks: schematic, comparator extracted) | met | G |
+| residual_hot (stretch) | trim_drift.residual_hot_mv | <= 3 mV | tt, 10 samples | 1.384 (sample 1); least 0.168 | 1.616 mV | extracted | met | G |
+| logic_bench | logic.failures | 0 | none (RTL) | 0 of 36,397 checks | 0 | RTL | met | G |
+| logic_reset | logic.reset_unknown | 0 | none (RTL) | 0 | 0 | RTL | met | G |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | slow and fast, 5 % derate | 1.086 (slow) | 1.086 ns | layout | met | G |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | slow and fast, 5 % derate | 0.091 (fast) | 0.091 ns | layout | met | G |
+| flow_drc | flow.route_violations | 0 | one layout | 0 | 0 | layout | met | G |
+| r1_zero_pos (project) | adc_vos_pos.zero_abs_mv | <= 2.38 mV | tt | 0.00 (+12 mV raw, trim code 82; codes 311, 444, 579, 712) | 2.38 mV | schematic, comparator extracted | met | G |
+| r1_zero_neg (project) | adc_vos_neg.zero_abs_mv | <= 2.38 mV | tt | 0.855 (-12 mV raw, trim code 44; codes 311, 445, 579, 713) | 1.52 mV | schematic, comparator extracted | met | G |
+| trim_sign (project) | trim_sign.range_mv | >= 25 mV | all four | 36.86 (ss_hot); 39.94 tt, 37.89 ss_cold, 39.94 ff_hot; 1 mV brackets | 11.9 mV | extracted | met | G |
+| trim_settle (project) | trim_range.settle_max_ns | <= 437 ns | all four | 348.8 (ss_cold, 64 to 32); 63.1 tt, 85.5 ss_hot, 29.3 ff_hot | 88 ns | extracted | met | G |
+| powerup_settle (project) | trim_range.powerup_trim_settle_ns | <= 3000 ns | all four | 1472 (ss_cold); 837 ss_hot, 207 tt, 187 ff_hot | 1528 ns | extracted | met | G |
+| cdac_dn8_sign, cdac_up8_sign (project) | cdac_step.dn8_step_mv, up8_step_mv | <= -150, >= 150 mV | all four | -222.02, +222.02 (ff_hot) | 72 mV | schematic | met | G |
+| cdac_settle (project) | cdac_step.settle_lsb | <= 0.25 LSB | all four | 0.0056 (ss_cold) | 0.244 LSB | schematic | met | G |
+| boot_oxide (project) | boot_stress.vmax_v | <= 1.65 V | all four | 1.487 (ss_cold) | 0.163 V | schematic | met | G |
 
-The planted faults of run F, each caught: trim_gates_swapped (the nulling
+The planted faults of run G, each caught: trim_gates_swapped (the nulling
 pair's gates swapped in `lagaz_comp`'s schematic and drawing, whose
-extraction the copy makes again: trim_range failed),
-cdac_weights_swapped (two weights of `lagaz_cdac` exchanged: sndr failed
-through the model), cal_wrong_decision (the calibration keeps the bit on
-the wrong decision: the logic bench failed), and in
-`signoff/lagaz_comp.toml` two string taps exchanged in the layout (lvs
-failed).
+extraction the copy makes again: the short bench trim_sign failed, its
+range negative, at every corner), cdac_weights_swapped (two weights of
+`lagaz_cdac` exchanged: sndr failed through the model),
+cal_wrong_decision (the calibration keeps the bit on the wrong decision:
+the logic bench failed), and in `signoff/lagaz_comp.toml` two string taps
+exchanged in the layout (lvs failed).
+
+The residual after trim is read by a search over the one trim step that
+the calibration leaves (first strobe of four conversion frames, 0.06 mV
+half-brackets) and by a second search on a conversion's train of nine
+strobes (16 uV), the worse of the two; the raw offsets before trim,
+which no row reads, come from `make offsets` (doc/offsets.md: -10.75 to
++7.68 mV over the 40 samples). Against the bench of run F, on the samples
+compared (1 and 2 at tt and ss_cold, doc/notes/comp_search_cost.md), the
+residuals moved by at most 0.12 mV (the search's history, design review
+F8) and the codes did not; the trim step read 0.700 mV at tt against 0.768 (the centre codes
+searched anew), and the decision time did not change.
 
 The comparator's input common mode (run X, on the comparator's schematic,
 before the benches took its extraction): at ss_cold with the inputs at 0.57
@@ -138,72 +151,76 @@ and 0.63 V (the calibration at 0.6 V on the comparator's own vcm tap),
 `trim_search` read residuals of 0.176 to 1.472 mV and 0.064 to 1.296 mV
 over its ten mismatch samples (met, 0.03 mV from the limit at 0.57 V), and
 `trim_range` over nine of its ten samples ranges of 46.1 to 49.3 mV and
-35.4 to 38.0 mV with steps of at most 0.864 and 0.704 mV; the range search
-of sample 7 (raw offset +14.8 mV) ran past its inputs at both (run X; open
-in `signoff/pending`).
+35.4 to 38.0 mV with steps of at most 0.864 and 0.704 mV. Re-run on the
+extracted core with the centre search widened to +-32 mV (doc/crossings.md,
+"Re-run: trim_range_wide"), mismatch samples 7 and 8 met every row at both
+common modes: ranges 44.2 to 45.7 mV (0.57 V) and 34.1 to 35.6 mV
+(0.63 V), steps at most 0.80 mV.
 
-The whole ADC at tt (run F, the comparator extracted): VDD and VREF ramp
-from 0 V, the calibration ends on trim code 63, and the eight inputs
--800.7, -572.2, -343.7, -115.1, +115.1, +343.7, +572.2 and +800.7 mV read
-44, 177, 311, 444, 579, 713, 846 and 980 (the model, with its parameters
-from the same command's block runs: 44, 177, 311, 444, 579, 712, 846 and
-979); the fitted line gives a full scale of +-0.876 V (gain error
-+2.86 %; +-0.886 V with the comparator's schematic in run D: the extracted
-comparator adds to the top plates' parasitic) and VDD and VREF draw
-20.41 uW. The controller draws nothing in ngspice (d_cosim); routed, it
-draws 89.6 uW at the typical Liberty corner with the SAR's activity (bench
-`flow`, run F), over the architecture's 50 uW budget for it
+The whole ADC at tt (run G, the comparator extracted): VDD and VREF ramp
+from 0 V, the calibration ends on trim code 63, and the eight inputs,
+each at the centre of a code of the model at that corner (-800.0, -572.4,
+-343.1, -115.5, +115.5, +343.1, +572.4 and +800.0 mV), read 44, 177, 311,
+444, 579, 712, 846 and 979, the model's codes for the same inputs (its
+parameters from the same command's block runs, with the strobe's kick on
+the top plates that follows the input: doc/notes/model_gain.md); the fitted
+line gives a full scale of +-0.876 V (gain error +2.83 %) and VDD and VREF
+draw 20.39 uW. The controller draws nothing in ngspice (d_cosim); routed,
+it draws 89.6 uW at the typical Liberty corner with the SAR's activity
+(bench `flow`, run G), over the architecture's 50 uW budget for it
 (`signoff/pending`, controller_power), so the macro draws about 110.0 uW,
 under the specification's 250 uW. The datasheet (doc/datasheet.md) has
 the rest: timing, power-up sequence, characteristics, plots.
 
 ## CPU time
 
-Targets (architecture, Budgets, CPU time): at tt, one thread, whole ADC
-<= 12 min, `trim_search` <= 3 min a sample, `trim_range` and `trim_drift`
-<= 4 min, `comp_tdec` <= 1 min, extracted netlists included; CI's whole
-run <= 360 CPU-minutes and <= 45 minutes on 8 cores. Each figure below is
-the user and system time of the command, measured by `/usr/bin/time` on
-this machine, one thread a ngspice run, at tt, with other runs beside it
-on the 8 cores (so an upper figure for a bench alone); the commit of each
-is named (the 3344a6c figures were measured on the working tree before
-that commit, whose last edits changed only how the benches pick out the
-comparator's first-stage devices, which are the same devices). A sample's figure is the command's time over its two samples.
-Met targets stand as met; the others are open in `signoff/pending` with
-these figures.
+The ledger of CI (architecture, Verification cost): every bench, fault and
+build that `.ci/run` makes, with its strobes (or runs), its CPU a run and
+the runs that CI makes of it. CPU a run is the user and system time of the
+command (`/usr/bin/time -v`), one thread a ngspice run, at tt, on the
+benches of commit 702e342, with one to seven other simulations beside it on
+this machine's 8 cores (upper figures); a sample's figure is the command's
+over its two samples. Runs in CI are the corners and samples of the rows
+that read the bench, and each planted fault's rerun of its row at every
+corner. The measurements, the ledger before the cuts (654 CPU-minutes) and
+each simulator setting against the reference are in doc/notes/ci_cost.md
+and the notes it names.
 
-| bench | command | commit | CPU time | target |
-|---|---|---|---|---|
-| adc (whole ADC, 8 inputs, power-up from 0 V, and the model's block runs) | `signoff sim signoff/lagaz.toml adc --corner tt -j 1` | 3344a6c | 22.4 min (16.3 at b52d1ec, before the model's block runs were added to it and with the comparator's schematic) | 12 min: open |
-| adc_vos_pos (4 inputs) | `signoff sim signoff/lagaz.toml adc_vos_pos --corner tt -j 1` | 3344a6c | 11.4 min (10.7 at b52d1ec, schematic) | (no target) |
-| trim_search | `signoff sim signoff/lagaz.toml trim_search --corner tt --samples 2 -j 2` | 3344a6c | 5.9 min a sample (4.6 on the schematic at b52d1ec; 34 on Magic's netlist with every coupling, a probe configuration at b52d1ec) | 3 min: open |
-| trim_range | `signoff sim signoff/lagaz.toml trim_range --corner tt -j 1` | 3344a6c | 12.1 min (8.9 on the schematic at b52d1ec) | 4 min: open |
-| trim_drift | `signoff sim signoff/lagaz.toml trim_drift --corner tt --samples 2 -j 2` | 3344a6c | 5.7 min a sample (4.5 on the schematic at b52d1ec) | 4 min: open |
-| comp_tdec | `signoff sim signoff/lagaz_comp.toml comp_tdec --corner tt -j 1` | 3344a6c | 0.94 min (3.3 on Magic's netlist with every coupling at b52d1ec; 0.62 on the schematic) | 1 min: met |
-| model (block runs and 100 draws) | `signoff sim signoff/lagaz.toml model --corner tt -j 1` | bca9ead | 2.2 min | (no target) |
-| flow (synthesis to routing, both STA corners, power) | `signoff sim signoff/lagaz.toml flow -j 1` | 650ba01 | 4.1 min (3 min 23 s of wall time) | (no target) |
-| logic (bench and reset test) | `signoff sim signoff/lagaz.toml logic -j 1` | 650ba01 | about 2 s | (no target) |
+| bench | command | strobes or runs a run | CPU a run | runs in CI | CPU in CI |
+|---|---|---|---|---|---|
+| adc (whole ADC: power-up from 0 V, calibration, 8 inputs; Cp and switch block runs) | `signoff sim signoff/lagaz.toml adc --corner tt -j 1` | 87 strobes, 2 block runs | 20.2 min (40.4 at ss_cold) | 4 corners | about 100 |
+| adc_vos_pos, adc_vos_neg (4 inputs) | `signoff sim signoff/lagaz.toml adc_vos_pos --corner tt -j 1` | 47 strobes | 12.1 min | 2 | 24 |
+| trim_search | `signoff sim signoff/lagaz.toml trim_search --corner tt --samples 2 -j 1` | 20 strobes | 3.0 min a sample | 40 samples | 120 |
+| trim_drift | `signoff sim signoff/lagaz.toml trim_drift --corner tt --samples 2 -j 1` | 21 strobes, 2 runs | 3.1 min a sample | 10 samples | 31 |
+| trim_range | `signoff sim signoff/lagaz.toml trim_range --corner tt -j 1` | 57 strobes, code steps, power-up | 6.7 min | 4 corners | 28 |
+| trim_sign | `signoff sim signoff/lagaz.toml trim_sign --corner tt -j 1` | 21 strobes | 2.1 min | 4 corners | 9 |
+| fault trim_gates_swapped (trim_sign on the faulted copy) | the same on a patched copy | 21 strobes | 2.2 min | 4 corners | 9 |
+| model (block runs, 100 draws) | `signoff sim signoff/lagaz.toml model --corner tt -j 1` | 4 block runs | 2.7 min | 4 corners | 11 |
+| fault cdac_weights_swapped (model on the faulted copy) | | 4 block runs | 2.7 min | 4 corners | 11 |
+| cdac_step, boot_stress | `signoff sim signoff/lagaz.toml cdac_step --corner tt -j 1` (and boot_stress) | 1 run each | 0.9, 0.65 min | 4 corners each | 6 |
+| comp_tdec | `signoff sim signoff/lagaz_comp.toml comp_tdec --corner tt -j 1` | 4 strobes | 1.07 min | 2 corners | 2 |
+| logic, fault cal_wrong_decision | `signoff sim signoff/lagaz.toml logic -j 1` | 1 run | 2 s | 2 | 0 |
+| flow | `signoff sim signoff/lagaz.toml flow -j 1` | 1 run | 3.2 min | 1 | 3 |
+| signoff/lagaz_comp.toml (DRC, LVS, extraction, comp_tdec at 2 corners, the layout fault) | `signoff run signoff/lagaz_comp.toml -j 1` | 1 run | 2.0 min | 1 | 2 |
+| build and tests | `make test` | 1 run | 0.3 min | 1 | 0 |
+| sum | | | | | about 357 |
 
-CI (run F of Results: `.ci/run` on a clean clone of commit 3344a6c, empty
-HOME, 8 cores, the comparator's extraction in every bench that places it):
-101.2 minutes of wall time and 615 CPU-minutes (user 36,762 s and system
-157 s of the whole `.ci/run`, measured by `/usr/bin/time -v`); the report
-of `signoff run signoff/lagaz.toml` gives 4,603 s to its rows and 1,450 s
-to the planted faults. The runs' own wall times under that load, summed by
-bench from the first deck each run wrote to its last log: `trim_search` 40
-samples 307 minutes, `adc` 4 corners 102, `trim_drift` 10 samples 62,
-`trim_range` 4 corners 49, `adc_vos_pos` and `adc_vos_neg` 13 each, `model`
-7, `cdac_step` 4, `boot_stress` 3, `comp_tdec` 1.5, `flow` and `logic`
-not counted so (no deck); the planted faults' reruns `trim_range` faulted
-45 and `model` 6. Earlier clean-clone runs on the comparator's schematic:
-run D (commit 4a4d7bf) 100.7 minutes and 608 CPU-minutes, commit 2de2ddf
-88.7 and 525, commit 7accddf 75.8 and 474; the spread between runs of the
-same benches on this machine is not traced. All over the binding budget
-of 45 minutes and 360 CPU-minutes: open in `signoff/pending`
-(ci_cpu_budget). The comparator benches' largest transient step went from
-5 to 2 ns in commit b52d1ec (three searches had stopped with "timestep too
-small" at a clock edge, doc/notes/comp_timestep_edge.md); its cost is not
-separated from the machine's load.
+Binding (architecture, Verification cost): the whole `.ci/run` within 100
+minutes and 190 CPU-minutes on two cores, or, where the ledger shows that
+out of reach with every locked row, sample, corner and fault kept, within
+300 CPU-minutes and 50 minutes on 8 cores. The ledger's sum is over 190:
+the rows need about 1,850 strobes of the extracted core at about 9
+CPU-seconds each, so the two-core rehearsal was not run and `ci_cpu_budget`
+stays in `signoff/pending` (doc/notes/ci_cost.md gives the floor and what in
+the cell sets it). CI itself, run G (`.ci/run` on a clean clone of commit
+702e342 with an empty HOME, 8 cores, measured by `/usr/bin/time -v`):
+passed (exit 0) in 55.2 minutes of wall time and 361
+CPU-minutes (user 21,586 s and system 88 s), against run F's 101.2 minutes
+and 615 CPU-minutes: over the fallback's 50 minutes and 300 CPU-minutes
+too, open in `signoff/pending` with these figures. Its `signoff run
+signoff/lagaz.toml` report gives 2,922 s to the rows and 373 s to the
+planted faults; `signoff/lagaz_comp.toml` ended in under 3 minutes beside
+it.
 
 ## On a fresh machine
 
@@ -220,15 +237,17 @@ the last line of `signoff run` is signed off; `SIGNOFF OPEN` means that all
 that failed is on `signoff/pending`.
 
     make         # netlists, the core's GDS and its extraction, the controller's Icarus image, then the whole ADC at tt: prints its codes
-    make test    # the tests (pytest: measurement code, model, benches' parsers) and the controller's logic bench, reset test and d_cosim deck
+    make test    # installs the Python packages that the project imports (requirements.txt), then the tests (pytest: measurement code, model, benches' parsers) and the controller's logic bench, reset test and d_cosim deck
 
 CI (`.ci/run`) builds everything from source, runs `make test`, then
 `signoff run` whole on `signoff/lagaz.toml` and `signoff/lagaz_comp.toml`,
 and prints `signoff/pending`. Outside CI, each run once by hand:
 `make crossings` (the corners outside the locked four; writes
-doc/crossings.md), `make history` (the comparator's offset after
+doc/crossings.md), `make offsets` (the comparator's offset before trim,
+40 samples; writes doc/offsets.md), `make history` (the comparator's offset after
 different histories of its code), `make flow` and `make flow-plot` (the
 controller's flow in build/flow and its picture, doc/lagaz_sar_layout.png)
-and, after a whole `signoff run signoff/lagaz.toml`, `make plots RUN=F`
+and, after a whole `signoff run signoff/lagaz.toml`, `make plots RUN=G`
 (the datasheet's plots from its results, named after the run; `python3
-doc/plots.py --run F --table` prints the datasheet's table).
+doc/plots.py --run G --table` prints the datasheet's table; the histogram of
+raw offsets reads the results of `make offsets`).

@@ -177,10 +177,13 @@ the rest: timing, power-up sequence, characteristics, plots.
 The ledger of CI (architecture, Verification cost): every bench, fault and
 build that `.ci/run` makes, with its strobes (or runs), its CPU a run and
 the runs that CI makes of it. CPU a run is the user and system time of the
-command (`/usr/bin/time -v`), one thread a ngspice run, at tt, on the
-benches of commit 702e342, with one to seven other simulations beside it on
-this machine's 8 cores (upper figures); a sample's figure is the command's
-over its two samples. Runs in CI are the corners and samples of the rows
+command (`/usr/bin/time -v`), one thread a ngspice run, at tt, with one to
+seven other simulations beside it on this machine's 8 cores (upper
+figures), on each bench's code as it stands in commit 702e342 (measured at
+the commits that each bench's note names: trim_search and trim_drift
+6101c50, trim_range and trim_sign a5af4f4, adc, adc_vos_pos and model
+be17176; the rest at c277423, unchanged since); a sample's figure is the
+command's over its two samples. Runs in CI are the corners and samples of the rows
 that read the bench, and each planted fault's rerun of its row at every
 corner. The measurements, the ledger before the cuts (654 CPU-minutes) and
 each simulator setting against the reference are in doc/notes/ci_cost.md

@@ -78,8 +78,11 @@ at tt and ss_cold, decision by decision:
 
 ## The ledger after the cuts
 
-The same commands on the merged benches (commit 702e342's), one thread,
-with one to seven other simulations beside them (upper figures):
+The same commands, one thread, with one to seven other simulations beside
+them (upper figures), on each bench's code as merged into commit 702e342
+(trim_search and trim_drift measured at 6101c50, trim_range and trim_sign
+at a5af4f4, adc, adc_vos_pos and model at be17176, the rest before the
+cuts, unchanged since):
 
 | bench | strobes (or runs) a run | CPU a run at tt | runs in CI | CPU in CI |
 |---|---|---|---|---|

@@ -223,7 +223,9 @@ and 615 CPU-minutes: over the fallback's 50 minutes and 300 CPU-minutes
 too, open in `signoff/pending` with these figures. Its `signoff run
 signoff/lagaz.toml` report gives 2,922 s to the rows and 373 s to the
 planted faults; `signoff/lagaz_comp.toml` ended in under 3 minutes beside
-it.
+it. Run H, the same benches at commit b88259a (doc/runs.md), took 52.2
+minutes and 344 CPU-minutes: the spread between two runs of the same
+benches on this machine.
 
 ## On a fresh machine
 

@@ -138,7 +138,7 @@ CHARACTERISTICS = [
     ("Resolution", None, None, None, "bit", 1, "", 10),
     ("Full scale (differential, the converter's own)", "adc", "fs_v", "dc_fit", "V", 1, "from the line fitted to 8 DC codes", None),
     ("Gain error", "adc", "gain_err_pct", "dc_fit", "%", 1, "against 1023 codes over 1.8 V", None),
-    ("DC fit error", "adc", "fit_err_lsb", "dc_fit", "LSB", 1, "8 inputs over +-0.8 V, after calibration", None),
+    ("DC fit error", "adc", "fit_err_lsb", "dc_fit", "LSB", 1, "8 inputs over +-0.8 V, each at the centre of a code of the model, after calibration", None),
     ("Power, VDD and VREF (analog, buffers)", "adc", "power_uw", "power", "uW", 1, "1 MS/s, no controller", None),
     ("Power from VDD", "adc", "power_vdd_uw", "power", "uW", 1, "comparator, bootstraps, buffers", None),
     ("Power from VREF", "adc", "power_vref_uw", "power", "uW", 1, "the arrays' bottom plates, the trim string", None),

@@ -9,19 +9,22 @@ power-up the comparator's inputs are shorted to the common mode, a binary
 search sets a code on the comparator's auxiliary nulling pair, and a
 register holds that code while the converter runs.
 
-It converts +-0.9 V differential around 0.6 V against a 0.9 V reference,
-from 1.08 to 1.32 V and -40 to 125 C, with a 16 MHz clock (16 clocks a
-sample). Inputs are sampled by bootstrapped NMOS top-plate switches onto a
-split-MSB array of 1024 `cap_cmim` units a side, whose bottom plates swing
-between ground and the reference. The comparator is a double-tail dynamic
-comparator whose first stage carries a nulling pair beside the main pair,
-each pair on a clocked tail of its own in the pairs' width ratio (so the
+It converts a nominal +-0.9 V differential around 0.6 V against a 0.9 V
+reference, from 1.08 to 1.32 V and -40 to 125 C, with a 16 MHz clock (16
+clocks a sample). Its codes saturate at the converter's own full scale,
+at +-0.875 to +-0.878 V over the corners (datasheet, section 6, run G):
+every input beyond it, out to +-0.9 V, reads 0 or 1023. Inputs are
+sampled by bootstrapped NMOS top-plate switches onto a split-MSB array of
+1024 `cap_cmim` units a side, whose bottom plates swing between ground
+and the reference. The comparator is a double-tail dynamic comparator
+whose first stage carries a nulling pair beside the main pair, each pair
+on a clocked tail of its own in the pairs' width ratio (so the
 correction's scale does not follow the input's common mode), then an SR
-latch. Its trim DAC is an rppd string with a 128-tap window, built as sign
-and magnitude: two 6-bit T-gate trees (upper and lower half of the window)
-and a crossbar, giving `trim_p` = tap[k] and `trim_n` = tap[127-k]. One
-SystemVerilog controller runs the conversion, and at start-up reuses its
-SAR register for the offset search.
+latch. Its trim DAC is an rppd string with a 128-tap window, built as
+sign and magnitude: two 6-bit T-gate trees (upper and lower half of the
+window) and a crossbar, giving `trim_p` = tap[k] and `trim_n` =
+tap[127-k]. One SystemVerilog controller runs the conversion, and at
+start-up reuses its SAR register for the offset search.
 
 The comparator core is drawn (one KLayout script, clean under the kit's
 DRC and matched by LVS), and every bench that places it, the whole ADC's

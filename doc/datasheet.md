@@ -17,13 +17,16 @@ signoff run and say so on their face.
 
 ## 1. Description
 
-Lagaz converts a differential input of up to +-0.9 V around a 0.6 V common
-mode against a 0.9 V reference, one sample every 16 clocks of a 16 MHz
-clock. Inputs are sampled by bootstrapped NMOS top-plate switches onto two
-split-MSB arrays of 1024 `cap_cmim` units each (about 2.2 pF a side), whose
-bottom plates switch between ground and the reference; the top plates keep
-the input's common mode through the whole conversion, so the comparator
-always decides at about 0.6 V.
+Lagaz converts a nominal differential input of +-0.9 V around a 0.6 V
+common mode against a 0.9 V reference, one sample every 16 clocks of a
+16 MHz clock. Its codes saturate at the converter's own full scale,
+at +-0.875 to +-0.878 V over the corners (section 6, run G): every input
+beyond it, out to +-0.9 V, reads 0 or 1023. Inputs are sampled by
+bootstrapped NMOS top-plate switches onto two split-MSB arrays of 1024
+`cap_cmim` units each (about 2.2 pF a side), whose bottom plates switch
+between ground and the reference; the top plates keep the input's common
+mode through the whole conversion, so the comparator always decides at
+about 0.6 V.
 
 The comparator is a double-tail dynamic comparator with an SR latch. Its
 first stage carries a nulling pair beside the main pair, each on a clocked
@@ -59,7 +62,7 @@ Features:
 
 | pin | direction | level | function |
 |---|---|---|---|
-| `vinp`, `vinn` | analog in | 0.15 to 1.05 V each | differential input, +-0.9 V around 0.6 V; each sees about 2.2 pF through the bootstrapped switch while tracking (benches drive it through 100 ohm) |
+| `vinp`, `vinn` | analog in | 0.15 to 1.05 V each | differential input, nominal +-0.9 V around 0.6 V (codes saturate at the converter's own full scale, section 6); each sees about 2.2 pF through the bootstrapped switch while tracking (benches drive it through 100 ohm) |
 | `vref` | supply in | 0.9 V | conversion reference and the trim string's top; 20 pF on chip behind 4.6 ohm of damping; benches feed it through 1 ohm and 1 nH |
 | `vdd` | supply | 1.08 to 1.32 V | everything else |
 | `vss` | supply | 0 V | ground |
@@ -157,7 +160,7 @@ brackets beside the source is the bench.
 | Resolution |  | | 10 | | bit | design | |
 | Full scale (differential, the converter's own) | from the line fitted to 8 DC codes; ff_hot, ss_cold, ss_hot, tt | 0.8753 | 0.8761 | 0.8776 | V | schematic, comparator extracted (adc) | G |
 | Gain error | against 1023 codes over 1.8 V; ff_hot, ss_cold, ss_hot, tt | 2.651 | 2.825 | 2.923 | % | schematic, comparator extracted (adc) | G |
-| DC fit error | 8 inputs over +-0.8 V, after calibration; ff_hot, ss_cold, ss_hot, tt | 0.012 | 0.0247 | 0.0247 | LSB | schematic, comparator extracted (adc) | G |
+| DC fit error | 8 inputs over +-0.8 V, each at the centre of a code of the model, after calibration; ff_hot, ss_cold, ss_hot, tt | 0.012 | 0.0247 | 0.0247 | LSB | schematic, comparator extracted (adc) | G |
 | Power, VDD and VREF (analog, buffers) | 1 MS/s, no controller; ff_hot, ss_cold, ss_hot, tt | 17.59 | 20.39 | 26.11 | uW | schematic, comparator extracted (adc) | G |
 | Power from VDD | comparator, bootstraps, buffers; ff_hot, ss_cold, ss_hot, tt | 11.47 | 13.93 | 19.46 | uW | schematic, comparator extracted (adc) | G |
 | Power from VREF | the arrays' bottom plates, the trim string; ff_hot, ss_cold, ss_hot, tt | 6.119 | 6.46 | 6.653 | uW | schematic, comparator extracted (adc) | G |

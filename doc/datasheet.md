@@ -62,7 +62,7 @@ Features:
 
 | pin | direction | level | function |
 |---|---|---|---|
-| `vinp`, `vinn` | analog in | 0.15 to 1.05 V each | differential input, nominal +-0.9 V around 0.6 V (codes saturate at the converter's own full scale, section 6); each sees about 2.2 pF through the bootstrapped switch while tracking (benches drive it through 100 ohm) |
+| `vinp`, `vinn` | analog in | 0.15 to 1.05 V each | differential input, nominal +-0.9 V around 0.6 V (section 1); each sees about 2.2 pF through the bootstrapped switch while tracking (benches drive it through 100 ohm) |
 | `vref` | supply in | 0.9 V | conversion reference and the trim string's top; 20 pF on chip behind 4.6 ohm of damping; benches feed it through 1 ohm and 1 nH |
 | `vdd` | supply | 1.08 to 1.32 V | everything else |
 | `vss` | supply | 0 V | ground |

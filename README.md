@@ -94,6 +94,9 @@ distance of the worst figure from its limit. Runs (doc/runs.md):
   planted faults caught), and `signoff run signoff/lagaz_comp.toml -j 1`
   SIGNOFF PASS (DRC clean, LVS matched, the decision time, the layout
   fault caught). Its `signoff/pending` lists what stays open.
+- I: the same `.ci/run` at commit 14a5a82, whose changes after G are
+  documents and pending's text only: passed (exit 0) in 84.2 minutes and
+  560 CPU-minutes, both SIGNOFF PASS, every row's worst figure as in G.
 - F: the same at commit 3344a6c, before the benches were cut to what their
   figures need (101.2 minutes, 615 CPU-minutes, both SIGNOFF PASS); named
   where a figure is compared with it.
@@ -227,8 +230,10 @@ too, open in `signoff/pending` with these figures. Its `signoff run
 signoff/lagaz.toml` report gives 2,922 s to the rows and 373 s to the
 planted faults; `signoff/lagaz_comp.toml` ended in under 3 minutes beside
 it. Run H, the same benches at commit b88259a (doc/runs.md), took 52.2
-minutes and 344 CPU-minutes: the spread between two runs of the same
-benches on this machine.
+minutes and 344 CPU-minutes, and run I at commit 14a5a82 84.2 minutes and
+560 CPU-minutes (user 33,454 s and system 139 s; the rows 4,518 s and the
+faults 510 s in its report): the spread between runs of the same benches
+on this machine, not traced.
 
 ## On a fresh machine
 

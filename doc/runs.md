@@ -10,6 +10,7 @@ the whole `.ci/run` and its CPU the user and system time that
 |---|---|---|---|---|---|---|
 | G | clean-clone `.ci/run`, the benches cut to what their figures need (doc/notes/ci_cost.md) | 702e342 | 8 cores | 55.2 min | 361 CPU-min (user 21,586 s, system 88 s) | both configurations SIGNOFF PASS (spec 23 of 23, the three faults of `signoff/lagaz.toml` and the layout fault caught) |
 | H | clean-clone `.ci/run` of the commit after G, whose changes are documents and pending's text only | b88259a | 8 cores | 52.2 min | 344 CPU-min (user 20,538 s, system 83 s) | both configurations SIGNOFF PASS (spec 23 of 23, faults 3 of 3, the layout fault caught) |
+| I | clean-clone `.ci/run` of a commit whose changes after H are documents and pending's text only | 14a5a82 | 8 cores | 84.2 min | 560 CPU-min (user 33,454 s, system 139 s) | both configurations SIGNOFF PASS (spec 23 of 23, faults 3 of 3, the layout fault caught); every row's worst figure as in G; `lock` N/A, as the clone had no locked copy beside it to compare with |
 | F | clean-clone `.ci/run`, the comparator's extraction in every bench that places it | 3344a6c | 8 cores | 101.2 min | 615 CPU-min (user 36,762 s, system 157 s) | both configurations SIGNOFF PASS (spec 22 of 22, the three faults of `signoff/lagaz.toml` and the layout fault caught) |
 | D | clean-clone `.ci/run`, the comparator's schematic in `signoff/lagaz.toml` | 4a4d7bf | 8 cores | 100.7 min | 608 CPU-min | both SIGNOFF PASS |
 | X | `make crossings`, outside CI (doc/crossings.md) | be9edde | 8 cores, 3 threads | | | as doc/crossings.md lists |
@@ -19,7 +20,7 @@ the whole `.ci/run` and its CPU the user and system time that
 Earlier clean-clone runs on the comparator's schematic, for the history of
 CI's cost: commit 2de2ddf 88.7 minutes and 525 CPU-minutes, 7accddf 75.8 and
 474, 48b925a 76 and 505 (8 cores each). The spread between runs of the same
-benches on this machine is not traced.
+benches on this machine (G 55.2 minutes, H 52.2, I 84.2) is not traced.
 
 Run F's `signoff run signoff/lagaz.toml` report gave 4,603 s to its rows and
 1,450 s to the planted faults. Its runs' own wall times under that load,

@@ -554,12 +554,16 @@ def mim(net, side, x0, y0, vss=None):
             SPINE['vss'][1].append(yv)
 
 
-# fn and fp: mirrored about the core's axis, over the core, bottom plates to vss tracks under them
+# fn and fp: mirrored about the core's axis, over the core, bottom plates to vss tracks under them.
+# Each bottom plate is the MIM plus 0.6 um of Metal5 a side (10.2 um square), so the two run
+# side by side for more than 10 um and need 0.6 um between them (M5.f): MIMs 1.0 um off the axis
+# leave 0.8 um.
 cf = SIZES['CF']
 ym = ycore_bot + 4.0
+GAPF = 1.0
 vt = [y for n, y, xs, e in TRACKS if n == 'vss' and ym + 1.0 < y < ym + cf - 1.0 and min(xs) < XC - 4.0 < XC + 4.0 < max(xs)]
-mim('fn', cf, XC - 0.8 - cf, ym, [(XC - 4.0, vt[0]), (XC - 4.0, vt[-1])])
-mim('fp', cf, XC + 0.8, ym, [(XC + 4.0, vt[0]), (XC + 4.0, vt[-1])])
+mim('fn', cf, XC - GAPF - cf, ym, [(XC - 4.0, vt[0]), (XC - 4.0, vt[-1])])
+mim('fp', cf, XC + GAPF, ym, [(XC + 4.0, vt[0]), (XC + 4.0, vt[-1])])
 XM = SPX0 + 0.7
 mim('vcm', SIZES['CV'], XM, 12.0)
 yy = -12.0

@@ -20,7 +20,9 @@ of one bench at one corner while designing, and the whole ``signoff run``
 that CI makes. Run D is the clean-clone CI run of commit 4a4d7bf (the
 comparator's schematic in every bench), run F that of commit 3344a6c (its
 extraction), run G that of commit 702e342 (the benches cut to what their
-figures need), as the README and doc/runs.md name them.
+figures need), run J that of commit cbbaaf3 (the fn and fp MIMs moved
+apart; the README's and the datasheet's figures), as the README and
+doc/runs.md name them.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +59,7 @@ figures need), as the README and doc/runs.md name them.
        prints ``fs_v`` from the line fitted to its eight codes. The
        datasheet's SNDR against amplitude (``doc/plots.py``, from the
        model bench's figures of a whole signoff run) shows a +-0.9 V sine
-       clipping. Figures in the README and the datasheet, run F.
+       clipping. Figures in the README and the datasheet, run J.
    * - D3
      - The trim range is capped by the nulling pair's large-signal limit,
        r*2/(gm/Id)_main: 13-27 mV with r = 1/4 at ss_cold.

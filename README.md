@@ -12,7 +12,7 @@ register holds that code while the converter runs.
 It converts a nominal +-0.9 V differential around 0.6 V against a 0.9 V
 reference, from 1.08 to 1.32 V and -40 to 125 C, with a 16 MHz clock (16
 clocks a sample). Its codes saturate at the converter's own full scale,
-at +-0.875 to +-0.878 V over the corners (datasheet, section 6, run G):
+at +-0.875 to +-0.878 V over the corners (datasheet, section 6, run J):
 every input beyond it, out to +-0.9 V, reads 0 or 1023. Inputs are
 sampled by bootstrapped NMOS top-plate switches onto a split-MSB array of
 1024 `cap_cmim` units a side, whose bottom plates swing between ground
@@ -26,8 +26,8 @@ window) and a crossbar, giving `trim_p` = tap[k] and `trim_n` =
 tap[127-k]. One SystemVerilog controller runs the conversion, and at
 start-up reuses its SAR register for the offset search.
 
-The comparator core is drawn (one KLayout script, clean under the kit's
-DRC and matched by LVS), and every bench that places it, the whole ADC's
+The comparator core is drawn (one KLayout script; the kit's KLayout DRC
+deck finds nothing in it and LVS matches it), and every bench that places it, the whole ADC's
 included, simulates its extracted netlist (Magic, capacitance, with the
 couplings under 0.1 fF grounded at both ends); the rest is schematics on
 transistors. A Python model
@@ -87,13 +87,21 @@ both ends (`make pex`; doc/notes/pex_coupling_fill.md), so every
 comparator row, and the whole ADC around the extracted comparator
 ("schematic, comparator extracted"), is simulated on it. Margin is the
 distance of the worst figure from its limit. Runs (doc/runs.md):
-- G: `.ci/run` on a clean clone of commit 702e342 with an empty HOME, on
-  this machine's 8 cores: passed (exit 0) in 55.2 minutes and
-  361 CPU-minutes. Its `signoff run signoff/lagaz.toml -j 8` ended
+- J: `.ci/run` on a clean clone of commit cbbaaf3 with an empty HOME, on
+  this machine's 8 cores: passed (exit 0) in 39.8 minutes and
+  266 CPU-minutes. Its `signoff run signoff/lagaz.toml -j 8` ended
   SIGNOFF PASS (spec 23 of 23 with the comparator extracted, the three
   planted faults caught), and `signoff run signoff/lagaz_comp.toml -j 1`
-  SIGNOFF PASS (DRC clean, LVS matched, the decision time, the layout
-  fault caught). Its `signoff/pending` lists what stays open.
+  SIGNOFF PASS (the kit's DRC deck found nothing, LVS matched, the
+  decision time, the layout fault caught). Every figure in the table is J's. Its mismatch samples
+  are other draws than those of the runs before it on the same seeds:
+  each device takes its draw in the order in which the extracted netlist
+  lists the devices, and Magic lists the core's in another order since
+  the fn and fp MIMs moved apart (doc/runs.md).
+- G: the same `.ci/run` at commit 702e342, on the drawing before the fn
+  and fp MIMs moved apart: passed (exit 0) in 55.2 minutes and
+  361 CPU-minutes, both SIGNOFF PASS (spec 23 of 23, the planted faults
+  caught).
 - I: the same `.ci/run` at commit 14a5a82, whose changes after G are
   documents and pending's text only: passed (exit 0) in 84.2 minutes and
   560 CPU-minutes, both SIGNOFF PASS, every row's worst figure as in G.
@@ -105,33 +113,33 @@ distance of the worst figure from its limit. Runs (doc/runs.md):
 
 | row | figure | limit | corners | worst (where) | margin | source | verdict | run |
 |---|---|---|---|---|---|---|---|---|
-| dc_fit_typ | adc.fit_err_lsb | <= 2 LSB | tt | 0.025 | 1.975 LSB | schematic, comparator extracted | met | G |
-| dc_fit | adc.fit_err_lsb | <= 2 LSB | all four | 0.025 (tt); 0.022 ss_cold, 0.021 ss_hot, 0.012 ff_hot | 1.975 LSB | schematic, comparator extracted | met | G |
-| gain_error (stretch) | adc.gain_err_pct | reported | all four | 2.651 to 2.923 % (full scale 0.875 to 0.878 V) | | schematic, comparator extracted | printed | G |
-| power | adc.power_uw | <= 250 uW | tt | 20.39 (VDD 13.93, VREF 6.46; the controller apart, below) | 229.6 uW | schematic, comparator extracted | met | G |
-| residual_offset | trim_search.residual_mv | <= 1.5 mV, 10 samples a corner | all four | 0.684 (ff_hot sample 6); corner worsts 0.364 tt, 0.680 ss_cold, 0.588 ss_hot, 0.684 ff_hot | 0.816 mV | extracted | met | G |
-| trim_range | trim_range.range_mv | >= 25 mV | all four | 36.78 (ss_hot); 39.73 tt, 38.32 ss_cold, 40.30 ff_hot | 11.8 mV | extracted | met | G |
-| trim_step | trim_range.step_max_mv | <= 1 mV | all four | 0.764 (ff_hot); 0.700 tt and ss_hot, 0.668 ss_cold | 0.236 mV | extracted | met | G |
-| decision_time | comp_tdec.tdec_ns | <= 20 ns | ss_cold, ss_hot | 2.883 (ss_cold), 2.824 (ss_hot); 2.882 and 2.822 in signoff/lagaz_comp.toml | 17.1 ns | extracted | met | G |
-| sndr | model.sndr_db | >= 57 dB | all four | 60.05 (ff_hot); 60.26 tt, 60.47 ss_cold, 60.09 ss_hot; lowest of 100 draws, 497.8 kHz at -0.09 dB of each corner's own full scale | 3.05 dB | model (blocks: schematic, comparator extracted) | met | G |
-| model_agreement | adc.model_diff_lsb | <= 1 LSB | all four | 0 (every corner; the eight inputs at the centres of the model's codes, model_margin_lsb 0.5) | 1 LSB | model vs schematic, comparator extracted | met | G |
-| dnl (stretch) | model.dnl_lsb | <= 0.5 LSB | all four | 0.343 (ss_hot); 0.328 tt, 0.314 ss_cold, 0.327 ff_hot; 95th percentile of 100 draws | 0.157 LSB | model (blocks: schematic, comparator extracted) | met | G |
-| residual_hot (stretch) | trim_drift.residual_hot_mv | <= 3 mV | tt, 10 samples | 1.384 (sample 1); least 0.168 | 1.616 mV | extracted | met | G |
-| logic_bench | logic.failures | 0 | none (RTL) | 0 of 36,397 checks | 0 | RTL | met | G |
-| logic_reset | logic.reset_unknown | 0 | none (RTL) | 0 | 0 | RTL | met | G |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | slow and fast, 5 % derate | 1.086 (slow) | 1.086 ns | layout | met | G |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | slow and fast, 5 % derate | 0.091 (fast) | 0.091 ns | layout | met | G |
-| flow_drc | flow.route_violations | 0 | one layout | 0 | 0 | layout | met | G |
-| r1_zero_pos (project) | adc_vos_pos.zero_abs_mv | <= 2.38 mV | tt | 0.00 (+12 mV raw, trim code 82; codes 311, 444, 579, 712) | 2.38 mV | schematic, comparator extracted | met | G |
-| r1_zero_neg (project) | adc_vos_neg.zero_abs_mv | <= 2.38 mV | tt | 0.855 (-12 mV raw, trim code 44; codes 311, 445, 579, 713) | 1.52 mV | schematic, comparator extracted | met | G |
-| trim_sign (project) | trim_sign.range_mv | >= 25 mV | all four | 36.86 (ss_hot); 39.94 tt, 37.89 ss_cold, 39.94 ff_hot; 1 mV brackets | 11.9 mV | extracted | met | G |
-| trim_settle (project) | trim_range.settle_max_ns | <= 437 ns | all four | 348.8 (ss_cold, 64 to 32); 63.1 tt, 85.5 ss_hot, 29.3 ff_hot | 88 ns | extracted | met | G |
-| powerup_settle (project) | trim_range.powerup_trim_settle_ns | <= 3000 ns | all four | 1472 (ss_cold); 837 ss_hot, 207 tt, 187 ff_hot | 1528 ns | extracted | met | G |
-| cdac_dn8_sign, cdac_up8_sign (project) | cdac_step.dn8_step_mv, up8_step_mv | <= -150, >= 150 mV | all four | -222.02, +222.02 (ff_hot) | 72 mV | schematic | met | G |
-| cdac_settle (project) | cdac_step.settle_lsb | <= 0.25 LSB | all four | 0.0056 (ss_cold) | 0.244 LSB | schematic | met | G |
-| boot_oxide (project) | boot_stress.vmax_v | <= 1.65 V | all four | 1.487 (ss_cold) | 0.163 V | schematic | met | G |
+| dc_fit_typ | adc.fit_err_lsb | <= 2 LSB | tt | 0.025 | 1.975 LSB | schematic, comparator extracted | met | J |
+| dc_fit | adc.fit_err_lsb | <= 2 LSB | all four | 0.025 (tt); 0.022 ss_cold, 0.021 ss_hot, 0.012 ff_hot | 1.975 LSB | schematic, comparator extracted | met | J |
+| gain_error (stretch) | adc.gain_err_pct | reported | all four | 2.651 to 2.923 % (full scale 0.875 to 0.878 V) | | schematic, comparator extracted | printed | J |
+| power | adc.power_uw | <= 250 uW | tt | 20.39 (VDD 13.93, VREF 6.46; the controller apart, below) | 229.6 uW | schematic, comparator extracted | met | J |
+| residual_offset | trim_search.residual_mv | <= 1.5 mV, 10 samples a corner | all four | 0.844 (tt sample 5); corner worsts 0.844 tt, 0.668 ss_cold, 0.796 ss_hot, 0.652 ff_hot | 0.656 mV | extracted | met | J |
+| trim_range | trim_range.range_mv | >= 25 mV | all four | 36.78 (ss_hot); 39.73 tt, 38.32 ss_cold, 40.30 ff_hot | 11.8 mV | extracted | met | J |
+| trim_step | trim_range.step_max_mv | <= 1 mV | all four | 0.764 (ff_hot); 0.700 tt and ss_hot, 0.604 ss_cold | 0.236 mV | extracted | met | J |
+| decision_time | comp_tdec.tdec_ns | <= 20 ns | ss_cold, ss_hot | 2.882 (ss_cold), 2.823 (ss_hot); 2.880 and 2.821 in signoff/lagaz_comp.toml | 17.1 ns | extracted | met | J |
+| sndr | model.sndr_db | >= 57 dB | all four | 60.05 (ff_hot); 60.26 tt, 60.47 ss_cold, 60.09 ss_hot; lowest of 100 draws, 497.8 kHz at -0.09 dB of each corner's own full scale | 3.05 dB | model (blocks: schematic, comparator extracted) | met | J |
+| model_agreement | adc.model_diff_lsb | <= 1 LSB | all four | 0 (every corner; the eight inputs at the centres of the model's codes, model_margin_lsb 0.5) | 1 LSB | model vs schematic, comparator extracted | met | J |
+| dnl (stretch) | model.dnl_lsb | <= 0.5 LSB | all four | 0.343 (ss_hot); 0.328 tt, 0.314 ss_cold, 0.327 ff_hot; 95th percentile of 100 draws | 0.157 LSB | model (blocks: schematic, comparator extracted) | met | J |
+| residual_hot (stretch) | trim_drift.residual_hot_mv | <= 3 mV | tt, 10 samples | 1.688 (sample 3); least 0.120 | 1.312 mV | extracted | met | J |
+| logic_bench | logic.failures | 0 | none (RTL) | 0 of 36,397 checks | 0 | RTL | met | J |
+| logic_reset | logic.reset_unknown | 0 | none (RTL) | 0 | 0 | RTL | met | J |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | slow and fast, 5 % derate | 1.086 (slow) | 1.086 ns | layout | met | J |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | slow and fast, 5 % derate | 0.091 (fast) | 0.091 ns | layout | met | J |
+| flow_drc | flow.route_violations | 0 | one layout | 0 | 0 | layout | met | J |
+| r1_zero_pos (project) | adc_vos_pos.zero_abs_mv | <= 2.38 mV | tt | 0.00 (+12 mV raw, trim code 82; codes 311, 444, 579, 712) | 2.38 mV | schematic, comparator extracted | met | J |
+| r1_zero_neg (project) | adc_vos_neg.zero_abs_mv | <= 2.38 mV | tt | 0.855 (-12 mV raw, trim code 44; codes 311, 445, 579, 713) | 1.52 mV | schematic, comparator extracted | met | J |
+| trim_sign (project) | trim_sign.range_mv | >= 25 mV | all four | 36.86 (ss_hot); 39.94 tt, 37.89 ss_cold, 39.94 ff_hot; 1 mV brackets | 11.9 mV | extracted | met | J |
+| trim_settle (project) | trim_range.settle_max_ns | <= 437 ns | all four | 348.8 (ss_cold, 64 to 32); 63.1 tt, 85.5 ss_hot, 29.3 ff_hot | 88 ns | extracted | met | J |
+| powerup_settle (project) | trim_range.powerup_trim_settle_ns | <= 3000 ns | all four | 1472 (ss_cold); 837 ss_hot, 207 tt, 187 ff_hot | 1528 ns | extracted | met | J |
+| cdac_dn8_sign, cdac_up8_sign (project) | cdac_step.dn8_step_mv, up8_step_mv | <= -150, >= 150 mV | all four | -222.02, +222.02 (ff_hot) | 72 mV | schematic | met | J |
+| cdac_settle (project) | cdac_step.settle_lsb | <= 0.25 LSB | all four | 0.0056 (ss_cold) | 0.244 LSB | schematic | met | J |
+| boot_oxide (project) | boot_stress.vmax_v | <= 1.65 V | all four | 1.487 (ss_cold) | 0.163 V | schematic | met | J |
 
-The planted faults of run G, each caught: trim_gates_swapped (the nulling
+The planted faults of run J, each caught: trim_gates_swapped (the nulling
 pair's gates swapped in `lagaz_comp`'s schematic and drawing, whose
 extraction the copy makes again: the short bench trim_sign failed, its
 range negative, at every corner), cdac_weights_swapped (two weights of
@@ -144,8 +152,8 @@ The residual after trim is read by a search over the one trim step that
 the calibration leaves (first strobe of four conversion frames, 0.06 mV
 half-brackets) and by a second search on a conversion's train of nine
 strobes (16 uV), the worse of the two; the raw offsets before trim,
-which no row reads, come from `make offsets` (doc/offsets.md: -10.75 to
-+7.68 mV over the 40 samples). Against the bench of run F, on the samples
+which no row reads, come from `make offsets` (doc/offsets.md: -9.73 to
++15.87 mV over the 40 samples, commit cbbaaf3). Against the bench of run F, on the samples
 compared (1 and 2 at tt and ss_cold, doc/notes/comp_search_cost.md), the
 residuals moved by at most 0.12 mV (the search's history, design review
 F8) and the codes did not; the trim step read 0.700 mV at tt against 0.768 (the centre codes
@@ -163,7 +171,7 @@ extracted core with the centre search widened to +-32 mV (doc/crossings.md,
 common modes: ranges 44.2 to 45.7 mV (0.57 V) and 34.1 to 35.6 mV
 (0.63 V), steps at most 0.80 mV.
 
-The whole ADC at tt (run G, the comparator extracted): VDD and VREF ramp
+The whole ADC at tt (run J, the comparator extracted): VDD and VREF ramp
 from 0 V, the calibration ends on trim code 63, and the eight inputs,
 each at the centre of a code of the model at that corner (-800.0, -572.4,
 -343.1, -115.5, +115.5, +343.1, +572.4 and +800.0 mV), read 44, 177, 311,
@@ -173,7 +181,7 @@ the top plates that follows the input: doc/notes/model_gain.md); the fitted
 line gives a full scale of +-0.876 V (gain error +2.83 %) and VDD and VREF
 draw 20.39 uW. The controller draws nothing in ngspice (d_cosim); routed,
 it draws 89.6 uW at the typical Liberty corner with the SAR's activity
-(bench `flow`, run G), over the architecture's 50 uW budget for it
+(bench `flow`, run J), over the architecture's 50 uW budget for it
 (`signoff/pending`, controller_power), so the macro draws about 110.0 uW,
 under the specification's 250 uW. The datasheet (doc/datasheet.md) has
 the rest: timing, power-up sequence, characteristics, plots.
@@ -230,10 +238,13 @@ too, open in `signoff/pending` with these figures. Its `signoff run
 signoff/lagaz.toml` report gives 2,922 s to the rows and 373 s to the
 planted faults; `signoff/lagaz_comp.toml` ended in under 3 minutes beside
 it. Run H, the same benches at commit b88259a (doc/runs.md), took 52.2
-minutes and 344 CPU-minutes, and run I at commit 14a5a82 84.2 minutes and
+minutes and 344 CPU-minutes, run I at commit 14a5a82 84.2 minutes and
 560 CPU-minutes (user 33,454 s and system 139 s; the rows 4,518 s and the
-faults 510 s in its report): the spread between runs of the same benches
-on this machine, not traced.
+faults 510 s in its report), and run J at commit cbbaaf3 39.8 minutes and
+266 CPU-minutes (user 15,912 s and system 73 s; the rows 2,122 s and the
+faults 242 s): the spread between runs of the same benches on this
+machine, not traced. J alone came within the fallback's 50 minutes and
+300 CPU-minutes, so the row stays open.
 
 ## On a fresh machine
 
@@ -260,7 +271,7 @@ doc/crossings.md), `make offsets` (the comparator's offset before trim,
 40 samples; writes doc/offsets.md), `make history` (the comparator's offset after
 different histories of its code), `make flow` and `make flow-plot` (the
 controller's flow in build/flow and its picture, doc/lagaz_sar_layout.png)
-and, after a whole `signoff run signoff/lagaz.toml`, `make plots RUN=G`
+and, after a whole `signoff run signoff/lagaz.toml`, `make plots RUN=J`
 (the datasheet's plots from its results, named after the run; `python3
-doc/plots.py --run G --table` prints the datasheet's table; the histogram of
+doc/plots.py --run J --table` prints the datasheet's table; the histogram of
 raw offsets reads the results of `make offsets`).

@@ -27,8 +27,8 @@ tap[127-k]. One SystemVerilog controller runs the conversion, and at
 start-up reuses its SAR register for the offset search.
 
 The comparator core is drawn (one KLayout script; the kit's KLayout DRC
-deck finds nothing in it and LVS matches it), and every bench that places it, the whole ADC's
-included, simulates its extracted netlist (Magic, capacitance, with the
+deck finds nothing in it and LVS matches it), and every bench that places
+it, the whole ADC's included, simulates its extracted netlist (Magic, capacitance, with the
 couplings under 0.1 fF grounded at both ends); the rest is schematics on
 transistors. A Python model
 (capacitor mismatch, kT/C, comparator noise, residual offset and the
@@ -93,11 +93,12 @@ distance of the worst figure from its limit. Runs (doc/runs.md):
   SIGNOFF PASS (spec 23 of 23 with the comparator extracted, the three
   planted faults caught), and `signoff run signoff/lagaz_comp.toml -j 1`
   SIGNOFF PASS (the kit's DRC deck found nothing, LVS matched, the
-  decision time, the layout fault caught). Every figure in the table is J's. Its mismatch samples
-  are other draws than those of the runs before it on the same seeds:
-  each device takes its draw in the order in which the extracted netlist
-  lists the devices, and Magic lists the core's in another order since
-  the fn and fp MIMs moved apart (doc/runs.md).
+  decision time, the layout fault caught). Every figure in the table is
+  J's; its mismatch samples are other draws than those of the runs
+  before it on the same seeds (doc/runs.md).
+- K: the same `.ci/run` at commit 694c8a1, whose changes after J are
+  documents, plots and pending's text only: passed (exit 0) in 43.8
+  minutes and 291 CPU-minutes, both SIGNOFF PASS, every figure as in J.
 - G: the same `.ci/run` at commit 702e342, on the drawing before the fn
   and fp MIMs moved apart: passed (exit 0) in 55.2 minutes and
   361 CPU-minutes, both SIGNOFF PASS (spec 23 of 23, the planted faults
@@ -153,8 +154,8 @@ the calibration leaves (first strobe of four conversion frames, 0.06 mV
 half-brackets) and by a second search on a conversion's train of nine
 strobes (16 uV), the worse of the two; the raw offsets before trim,
 which no row reads, come from `make offsets` (doc/offsets.md: -9.73 to
-+15.87 mV over the 40 samples, commit cbbaaf3). Against the bench of run F, on the samples
-compared (1 and 2 at tt and ss_cold, doc/notes/comp_search_cost.md), the
++15.87 mV over the 40 samples, commit cbbaaf3). Against the bench of run
+F, on the samples compared (1 and 2 at tt and ss_cold, doc/notes/comp_search_cost.md), the
 residuals moved by at most 0.12 mV (the search's history, design review
 F8) and the codes did not; the trim step read 0.700 mV at tt against 0.768 (the centre codes
 searched anew), and the decision time did not change.
@@ -240,11 +241,14 @@ planted faults; `signoff/lagaz_comp.toml` ended in under 3 minutes beside
 it. Run H, the same benches at commit b88259a (doc/runs.md), took 52.2
 minutes and 344 CPU-minutes, run I at commit 14a5a82 84.2 minutes and
 560 CPU-minutes (user 33,454 s and system 139 s; the rows 4,518 s and the
-faults 510 s in its report), and run J at commit cbbaaf3 39.8 minutes and
+faults 510 s in its report), run J at commit cbbaaf3 39.8 minutes and
 266 CPU-minutes (user 15,912 s and system 73 s; the rows 2,122 s and the
-faults 242 s): the spread between runs of the same benches on this
-machine, not traced. J alone came within the fallback's 50 minutes and
-300 CPU-minutes, so the row stays open.
+faults 242 s), and run K at commit 694c8a1 43.8 minutes and 291
+CPU-minutes (user 17,357 s and system 82 s; the rows 2,344 s and the
+faults 266 s): the spread between runs of the same benches on this
+machine, not traced. J and K came within the fallback's 50 minutes and
+300 CPU-minutes, G, H and I did not, and no run was made on two cores,
+so the row stays open.
 
 ## On a fresh machine
 

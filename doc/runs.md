@@ -8,6 +8,7 @@ the whole `.ci/run` and its CPU the user and system time that
 
 | run | what | commit | machine | wall time | CPU | verdicts |
 |---|---|---|---|---|---|---|
+| K | clean-clone `.ci/run` of the commit after J, whose changes are documents, plots and pending's text only | 694c8a1 | 8 cores | 43.8 min | 291 CPU-min (user 17,357 s, system 82 s) | both configurations SIGNOFF PASS (spec 23 of 23 in 2,344 s, faults 3 of 3 in 266 s, the layout fault caught); every figure of both reports' values as in J; `lock` N/A, as in J |
 | J | clean-clone `.ci/run` of the drawing with the fn and fp MIMs 1.0 um off the core's axis; every figure of the README's table and the datasheet | cbbaaf3 | 8 cores | 39.8 min | 266 CPU-min (user 15,912 s, system 73 s) | both configurations SIGNOFF PASS (spec 23 of 23 in 2,122 s, faults 3 of 3 in 242 s, the layout fault caught); `lock` N/A, as the clone had no locked copy beside it to compare with |
 | G | clean-clone `.ci/run`, the benches cut to what their figures need (doc/notes/ci_cost.md) | 702e342 | 8 cores | 55.2 min | 361 CPU-min (user 21,586 s, system 88 s) | both configurations SIGNOFF PASS (spec 23 of 23, the three faults of `signoff/lagaz.toml` and the layout fault caught) |
 | H | clean-clone `.ci/run` of the commit after G, whose changes are documents and pending's text only | b88259a | 8 cores | 52.2 min | 344 CPU-min (user 20,538 s, system 83 s) | both configurations SIGNOFF PASS (spec 23 of 23, faults 3 of 3, the layout fault caught) |
@@ -27,8 +28,9 @@ with the same devices and nets. Tried on trim_search at tt, samples 1 to
 its devices put back in the earlier order (its capacitances kept), both
 read codes 62, 73, 63, 49 and 74 and residuals of 0.080 to 0.364 mV
 (G's range at tt over its ten samples); in run J the new order read codes
-69, 61, 52, 53 and 63 and residuals of 0.320 to 0.844 mV. Rows on mismatch samples (residual_offset, residual_hot)
-compare between runs only on one extraction. Of the nominal figures, the
+69, 61, 52, 53 and 63 and residuals of 0.320 to 0.844 mV. Rows on
+mismatch samples (residual_offset, residual_hot) compare between runs
+only on one extraction. Of the nominal figures, the
 decision time moved by under 2 ps, the trim step at ss_cold from 0.668 to
 0.604 mV and the model's SFDR at tt from 72.97 to 72.98 dB; the others
 read as in G to the digits printed.
@@ -36,8 +38,8 @@ read as in G to the digits printed.
 Earlier clean-clone runs on the comparator's schematic, for the history of
 CI's cost: commit 2de2ddf 88.7 minutes and 525 CPU-minutes, 7accddf 75.8 and
 474, 48b925a 76 and 505 (8 cores each). The spread between runs of the same
-benches on this machine (G 55.2 minutes, H 52.2, I 84.2, J 39.8) is not
-traced.
+benches on this machine (G 55.2 minutes, H 52.2, I 84.2, J 39.8, K 43.8) is
+not traced.
 
 Run F's `signoff run signoff/lagaz.toml` report gave 4,603 s to its rows and
 1,450 s to the planted faults. Its runs' own wall times under that load,
